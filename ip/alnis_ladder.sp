@@ -1,0 +1,62 @@
+.subckt alnis_ladder a1p a3p a5p a7p a1n a3n a5n a7n vcc vss
+
+* shunt capacitors of the ladder, from tools/ladder_values.py --scale 1.2
+.param c1 = 39.2f
+.param c3 = 185.8f
+.param c5 = 307.5f
+.param c7 = 801.7f
+
+* stage capacitances that c1 and c7 take over; retune once the pre-driver and output driver are placed
+.param c1_absorbed = 18f
+.param c7_absorbed = 105f
+
+* wire-load estimates
+.param cw_end = 3f
+.param cw_tap = 2f
+
+* square mim side in um for a capacitance in fF (1.5 fF/um2 plus 0.04 fF/um of edge)
+.param side1 = {(-0.16+sqrt(0.0256+6*(c1-c1_absorbed-cw_end)/1e-15))/3}
+.param side3 = {(-0.16+sqrt(0.0256+6*(c3-cw_tap)/1e-15))/3}
+.param side5 = {(-0.16+sqrt(0.0256+6*(c5-cw_tap)/1e-15))/3}
+.param side7 = {(-0.16+sqrt(0.0256+6*(c7-c7_absorbed-cw_end)/1e-15))/3}
+
+* positive side
+xc1p a1p vss cap_cmim w={side1*1u} l={side1*1u}
+xc3p a3p vss cap_cmim w={side3*1u} l={side3*1u}
+xc5p d5p vss cap_cmim w={side5*1u} l={side5*1u}
+xr5p a5p d5p vss rsil w=4u l=2.15u b=0
+xc7p a7p vss cap_cmim w={side7*1u} l={side7*1u}
+cw1p a1p vss {cw_end}
+cw3p a3p vss {cw_tap}
+cw5p a5p vss {cw_tap}
+cw7p a7p vss {cw_end}
+
+* negative side
+xc1n a1n vss cap_cmim w={side1*1u} l={side1*1u}
+xc3n a3n vss cap_cmim w={side3*1u} l={side3*1u}
+xc5n d5n vss cap_cmim w={side5*1u} l={side5*1u}
+xr5n a5n d5n vss rsil w=4u l=2.15u b=0
+xc7n a7n vss cap_cmim w={side7*1u} l={side7*1u}
+cw1n a1n vss {cw_end}
+cw3n a3n vss {cw_tap}
+cw5n a5n vss {cw_tap}
+cw7n a7n vss {cw_end}
+
+* terminations, 50 ohm each
+* a third of each is rsil so the composite moves about -15% to +20% over the corners
+xrs1p a1p s1p vss rsil w=4u l=8.45u b=0
+xrs2p s1p vtl vss rppd w=10u l=1u b=0
+xrl1p a7p l1p vss rsil w=4u l=8.45u b=0
+xrl2p l1p vtl vss rppd w=10u l=1u b=0
+xrs1n a1n s1n vss rsil w=4u l=8.45u b=0
+xrs2n s1n vtl vss rppd w=10u l=1u b=0
+xrl1n a7n l1n vss rsil w=4u l=8.45u b=0
+xrl2n l1n vtl vss rppd w=10u l=1u b=0
+
+* common-mode drop, 41 ohm carries both 7.5 mA pre-driver currents
+xrcm1 vcc m1 vss rsil w=10u l=18.3u b=0
+xrcm2 m1 vtl vss rppd w=20u l=1.83u b=0
+xcdec vtl vss cap_cmim w=51.6u l=51.6u
+cwtl vtl vss 5f
+
+.ends alnis_ladder
