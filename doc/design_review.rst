@@ -100,9 +100,9 @@ Second review
        2.5 V at fast_cold (iref_absent bench before the fix). The vce bench had the reference
        from the start and never reached this state.
      - breaks vce
-     - A fallback reference fed from the supply through rsil holds the stages at 30 to 80% of
+     - A fallback reference fed from the supply through rsil holds the stages at about 40 to 80% of
        their current while iref is late or missing, and turns itself off once iref flows. The
        reference and the fallback each sit on a diode, so neither sees two Vbe.
      - bench iref_absent at every corner, rows iref_absent_vce and iref_fallback. The pre-driver
-       pair still reaches about 1.57 V during the supply ramp at the cold corners and stays on
-       the open list.
+       pair then still reached 1.57 V during the supply ramp; a bleeder on the ladder level
+       fixed that (pre-driver power-up note), and the row vce holds it at every corner.

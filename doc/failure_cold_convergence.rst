@@ -2,6 +2,11 @@ Transient stalls at the cold corners
 ====================================
 
 The vce runs at fast_cold and slow_cold stopped with 'Timestep too small' on the bias helper and on
-the fallback device. Both pass through zero current, where the self-heating of the npn13G2 model
-stalls the trapezoidal integration. The configuration's spice options now select gear integration
-and a 1e12 ohm shunt on every node, and both runs complete.
+the fallback device. Both pass through zero current while the supply ramps, and the runs stalled
+there. With gear integration and a 1e9 ohm shunt on every node, the pattern-and-ramp bench at
+slow_cold still stopped; with gear and a 1e8 ohm shunt it completed, as did trapezoidal
+integration with a 1e9 ohm shunt (dev runs on a copy of the design).
+
+The configuration's spice options are now reltol=1e-4, gear integration and a 1e8 ohm shunt. The
+shunt leaks at most 26 nA per node at 2.625 V, against device currents of 0.1 mA and more. Every
+bench completed at every corner with these options in the run named in the README's table.

@@ -53,9 +53,14 @@ xrs2n s1n vtl vss rppd w=10u l=1u b=0
 xrl1n a7n l1n vss rsil w=4u l=8.45u b=0
 xrl2n l1n vtl vss rppd w=10u l=1u b=0
 
-* common-mode drop, 41 ohm carries both 7.5 mA pre-driver currents
-xrcm1 vcc m1 vss rsil w=10u l=18.3u b=0
-xrcm2 m1 vtl vss rppd w=20u l=1.83u b=0
+* common-mode drop, 31 ohm carries both 7.5 mA pre-driver currents and the 5 mA bleeder:
+* the drop stays near 0.6 V in operation, and the bleeder keeps about 0.2 V across it while the
+* pre-driver is still off at power-up, so its collectors never sit at VCC (doc, pre-driver power-up note)
+xrcm1 vcc m1 vss rsil w=10u l=13.8u b=0
+xrcm2 m1 vtl vss rppd w=20u l=1.38u b=0
+* bleeder vtl to vss, about 376 ohm (5 mA): a third rsil like the other composites
+xrbl1 vtl bl vss rsil w=2u l=34.6u b=0
+xrbl2 bl vss vss rppd w=2u l=1.67u b=0
 xcdec vtl vss cap_cmim w=51.6u l=51.6u
 cwtl vtl vss 5f
 
