@@ -45,6 +45,13 @@ spicelib, matplotlib and pytest from PyPI). `make eye CORNER=slow_hot` takes ano
 
 ![PRBS7 eye at typical](doc/eye_tt.png)
 
+The eye above, and the frequency and step responses below, are from the schematic at the typical
+corner. They are generated files, written by `make eye` and `make plots` through `alnis/plots.py`
+from `signoff sim` runs of the prbs, ac and step benches on the same commit as the results table.
+
+![Differential gain at typical](doc/ac_tt.png)
+![Step response at typical](doc/step_tt.png)
+
 ## Ports
 
 | port | direction | level (typ) | function |
