@@ -51,7 +51,8 @@ def table(config, values_path, run):
             cells.append(f"{float(match[0]['value']):.4g}" if match else "")
         statistic = [r for r in records if r["where"] not in CORNERS]
         if statistic:
-            cells[0] = f"{float(statistic[0]['value']):.4g} ({statistic[0]['where']})"
+            numbers = " to ".join(f"{float(r['value']):.4g}" for r in statistic)
+            cells[0] = f"{numbers} ({statistic[0]['where']})"
         if not records:
             cells = ["not measured"] + [""] * (len(CORNERS) - 1)
         lines.append(f"| {row['name']} | {row['figure']} | {limit(row)} | {row.get('unit', '')} | "
