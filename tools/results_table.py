@@ -30,6 +30,13 @@ def limit(row):
     return text + (" (stretch)" if row.get("stretch") else "")
 
 
+def worst(row, numbers):
+    """The value of a corner with the least margin to the row's limits."""
+    def margin(value):
+        return min(value - row.get("min", float("-inf")), row.get("max", float("inf")) - value)
+    return min(numbers, key=margin)
+
+
 def table(config, values_path, run):
     values = {}
     with open(values_path, newline="") as handle:
@@ -47,8 +54,8 @@ def table(config, values_path, run):
         records = values.get(row["name"], [])
         cells = []
         for corner in CORNERS:
-            match = [r for r in records if r["where"] == corner]
-            cells.append(f"{float(match[0]['value']):.4g}" if match else "")
+            match = [float(r["value"]) for r in records if r["where"] == corner]
+            cells.append(f"{worst(row, match):.4g}" if match else "")
         statistic = [r for r in records if r["where"] not in CORNERS]
         if statistic:
             numbers = " to ".join(f"{float(r['value']):.4g}" for r in statistic)

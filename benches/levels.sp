@@ -1,0 +1,37 @@
+alnis levels: operating point of the ports and the ladder, and the spread of rsil against the composite
+.include ip/alnis.sp
+
+vcc vcc 0 dc {vdd}
+iref vcc iref dc 200u
+
+* inputs at rest, 50 ohm per side to the common mode of VCC
+vsp sp vcc dc 0
+vsn sn vcc dc 0
+rsp sp inp 50
+rsn sn inn 50
+
+xdut inp inn outp outn iref vcc 0 alnis
+
+rload outp outn 100
+
+* one ladder termination (a third rsil, the rest rppd) and the same 50 ohm in rsil alone,
+* each fed 1 mA, so that the two read in ohm
+ic1 0 tc dc 1m
+xtc1 tc tm 0 rsil w=4u l=8.45u b=0
+xtc2 tm 0 0 rppd w=10u l=1u b=0
+ic2 0 ts dc 1m
+xts ts 0 0 rsil w=4u l=25.35u b=0
+
+.control
+op
+let out_drop_v = v(vcc) - (v(outp) + v(outn))/2
+let iref_pin_v = v(iref)
+let ladder_drop_v = v(vcc) - (v(xdut.a1p) + v(xdut.a1n))/2
+let predrv_vce_v = (v(xdut.a1p) - v(xdut.xpredrv.ep) + v(xdut.a1n) - v(xdut.xpredrv.en))/2
+let predrv_vbe_v = (v(xdut.fp) - v(xdut.xpredrv.ep) + v(xdut.fn) - v(xdut.xpredrv.en))/2
+let supply_ma = -1000*i(vcc)
+let rterm_ohm = 1000*v(tc)
+let rsil_ohm = 1000*v(ts)
+print out_drop_v iref_pin_v ladder_drop_v predrv_vce_v predrv_vbe_v supply_ma rterm_ohm rsil_ohm
+.endc
+.end
