@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all build test signoff pytest pending eye plots clean
+.PHONY: all build test signoff pytest pending eye plots levels clean
 
 all: build
 
@@ -57,6 +57,12 @@ plots: build
 	signoff sim signoff/alnis.toml ac step --corner tt --out build/plots
 	$(PYTHON) -m alnis.plots ac build/plots/spec/ac/tt/ac.raw doc/ac_tt.png
 	$(PYTHON) -m alnis.plots step build/plots/spec/step/tt/step.raw doc/step_tt.png
+
+# operating levels at the five corners (no row holds them, so signoff run leaves them out)
+levels: build
+	set -o pipefail; for corner in tt slow_hot slow_cold fast_cold fast_hot; do \
+	  signoff sim signoff/alnis.toml levels --corner $$corner --out build/levels_$$corner | grep '^levels' || exit 1; \
+	done
 
 clean:
 	rm -rf build
