@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all build test signoff pytest pending eye plots levels clean
+.PHONY: all build layout test signoff pytest pending sim eye plots levels crossings offset-split clean
 
 all: build
 
@@ -15,12 +15,25 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 # generated benches and pattern
-build: $(VENV)/.installed benches/prbs7.inc benches/vce.sp benches/iref_absent.sp
+VCE_BENCHES := $(foreach variant,vce vce_edge5 vce_ramp200n vce_ramp1u vce_noiref vce_noiref_edge5 \
+  vce_noiref_ramp200n vce_noiref_ramp1u iref_absent,benches/$(variant).sp)
+build: $(VENV)/.installed layout benches/prbs7.inc benches/prbs7_edge5.inc $(VCE_BENCHES)
+
+# drawn blocks: one klayout script each, writing build/gds/CELL.gds and doc/CELL_layout.png
+LAYOUT_CELLS := alnis_outdrv alnis_bias alnis_ladder
+layout: $(patsubst %,build/gds/%.gds,$(LAYOUT_CELLS))
+
+build/gds/%.gds: layout/%.py
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set (the python with the klayout module)" >&2; exit 1; }
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/$*.py
 
 benches/prbs7.inc: tools/prbs7.py
 	$(PYTHON) tools/prbs7.py --output $@
 
-benches/vce.sp benches/iref_absent.sp &: tools/vce_bench.py $(wildcard ip/*.sp)
+benches/prbs7_edge5.inc: tools/prbs7.py
+	$(PYTHON) tools/prbs7.py --ramp-ps 6.25 --output $@
+
+$(VCE_BENCHES) &: tools/vce_bench.py $(wildcard ip/*.sp)
 	$(PYTHON) tools/vce_bench.py
 
 # the whole check: every configuration, the open items, then pytest
@@ -47,6 +60,11 @@ pytest: $(VENV)/.installed
 pending:
 	@cat signoff/pending
 
+# one bench at one corner from a fresh clone, for example make sim BENCH=prbs CORNER=slow_hot
+BENCH ?= prbs
+sim: build
+	signoff sim signoff/alnis.toml $(BENCH) --corner $(CORNER) --out build/sim_$(BENCH)_$(CORNER)
+
 # the main job: the 10 Gb/s PRBS7 eye at one corner, printed and plotted
 eye: build
 	signoff sim signoff/alnis.toml prbs --corner $(CORNER) --out build/eye_$(CORNER)
@@ -63,6 +81,16 @@ levels: build
 	set -o pipefail; for corner in tt slow_hot slow_cold fast_cold fast_hot; do \
 	  signoff sim signoff/alnis.toml levels --corner $$corner --out build/levels_$$corner | grep '^levels' || exit 1; \
 	done
+
+# crossing corners outside CI, recorded in doc/crossings.rst; a run that ends in FAIL is recorded too
+crossings: build
+	signoff run -j $(or $(JOBS),4) signoff/crossings/alnis_crossings.toml; \
+	  status=$$?; [ $$status -le 1 ] || exit $$status
+	$(PYTHON) tools/crossings_table.py
+
+# offset sigma with one block's mismatch at a time, recorded in doc/offset_split.rst
+offset-split: build
+	$(PYTHON) tools/offset_split.py -j $(or $(JOBS),4)
 
 clean:
 	rm -rf build

@@ -92,10 +92,13 @@ def ac_figures(frequency, gain):
     if not frequency[0] <= corner <= frequency[-1]:
         raise MeasureError(f"20 GHz is outside the sweep ({frequency[0]:.4g} to {frequency[-1]:.4g} Hz)")
 
+    # self-heating lifts the gain between the thermal pole and zero, below the signal band
+    low = frequency < 1e9
     return {
         "gain_db": float(reference),
         "bw_ghz": float(10.0 ** log_bw / 1e9),
         "atten20_db": float(reference - _interp_log(frequency, gain_db, corner)),
+        "doublet_db": float(np.max(gain_db[low]) - reference),
     }
 
 

@@ -1,4 +1,4 @@
-alnis ac: differential gain, bandwidth and attenuation at 20 GHz
+alnis ac: differential gain from 10 kHz, bandwidth, attenuation at 20 GHz and the thermal doublet
 .include ip/alnis.sp
 
 vcc vcc 0 {vdd}
@@ -19,7 +19,7 @@ cpadn outn 0 50f
 
 .control
 save v(inp) v(inn) v(outp) v(outn)
-ac dec 50 10meg 40g
+ac dec 50 10k 40g
 write ac.raw v(inp) v(inn) v(outp) v(outn)
 .endc
 .end

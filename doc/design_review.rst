@@ -106,3 +106,95 @@ Second review
      - bench iref_absent at every corner, rows iref_absent_vce and iref_fallback. The pre-driver
        pair then still reached 1.57 V during the supply ramp; a bleeder on the ladder level
        fixed that (pre-driver power-up note), and the row vce holds it at every corner.
+
+Review of the first cut
+-----------------------
+
+The landed first cut (schematic, every locked row met at five corners) was read as netlists and
+waveforms, and its benches were run again on a copy at the corners named in each case. The table
+gives each failing case, the fix now in the design and the run or row that covers it. Figures of
+the runs that stand are in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - FC1
+     - The power bench averaged from 3 ns while the channel still started: 121 mW from 3 to 6 ns,
+       146.4 mW from 30 to 60 ns at tt, so 139.6 mW was printed.
+     - wrong figure
+     - The bench averages the last two of four PRBS7 periods and prints each period and their
+       difference (power window note).
+     - row power, printed row power_settled
+   * - FC2
+     - The smallest Vce after power-up was 0.35 V on the pre-driver tails at slow_cold and on the
+       output tails and follower sinks at slow_hot, and only the largest Vce was printed.
+     - thin margin
+     - Every vce bench prints the smallest Vce of each device group and headroom_v. The limit
+       comes from the knee bench. Read 1% below the current at 1 V, the knee falls on the sink's
+       4%/V output slope at 0.56 to 0.68 V, so the limit is taken 1% below that slope, 0.23 V
+       (headroom note). The follower sinks now take their excess voltage in a diode (FC4).
+     - row headroom at every corner, printed rows sink_knee and sink_knee_line
+   * - FC3
+     - Self-heating gives a 0.4 dB doublet, and the ac bench took its reference at 10 MHz, inside
+       it.
+     - reference neither DC nor mid-band
+     - The ac bench sweeps from 10 kHz and prints doublet_db. A new steplong bench prints the
+       tail from 0.3 ns to 20 ns after a held edge. Runs with self-heating off per block show the
+       cause (thermal tail note).
+     - printed rows doublet and thermal_tail
+   * - FC4
+     - The largest Vce was 1.477 V at slow_cold and 1.443 V with iref absent.
+     - thin margin
+     - The bleeder on the ladder level carries 7.4 mA instead of 5 mA, with R_CM at 28.6 ohm, so
+       the pre-driver's power-up peak is lower. The follower sinks take their excess in five
+       diode-connected devices instead of rsil, which holds their Vce on the fallback reference
+       at fast_hot. The aim of 50 mV below 1.5 V is not met in every variant; the rows and the
+       pending list say where.
+     - rows vce, vce_edge5, vce_ramp200n, vce_ramp1u, vce_noiref and its variants, iref_absent_vce
+   * - FC5
+     - `signoff sim` typed in a fresh shell failed with ModuleNotFoundError.
+     - usability
+     - `make sim BENCH=... CORNER=...` builds the environment and runs one bench at one corner.
+     - README
+   * - FC6
+     - At 300 mVppd at the pins the eye was 372.6 mV at slow_hot, because the channel was short of
+       gain.
+     - breaks the rated input
+     - The pre-driver's degeneration went from 48 to 40 ohm (about 1 dB). The vce benches size
+       their source from the pins' own divider at the corner, and prbs_min runs 300 mVppd at the
+       pins (minimum input note).
+     - row eye_min at every corner, rows hd3 and vce
+   * - FC7
+     - ngspice stopped with 'Timestep too small' on the bias helper or the fallback device in
+       neighbours of passing runs, and the fallback device sat in deep saturation.
+     - evidence one step from void
+     - The fallback device has a 300 kohm base resistor with a speed-up capacitor, so it holds
+       0.3 V or more of Vce with iref present. The reference device has a 10 kohm base resistor
+       that keeps it out of deep saturation while iref is absent. The ramped benches drive iref
+       from a source that loses its current within 0.2 V of VCC, as a real mirror does (fallback
+       saturation note).
+     - the vce variants at every corner with iref present and absent
+   * - FC8
+     - With 5 ps input edges the overshoot was 1.89% and the undershoot 1.40% at fast_cold.
+     - hidden by 20 ps edges
+     - The README states the 20 ps edge of the rows, and step_edge5 prints the step figures at
+       5 ps edges.
+     - printed rows overshoot_edge5 and undershoot_edge5
+   * - FC9
+     - Offset sigma at tt splits into 7.3 mV from the pre-driver and ladder, 5.7 mV from the output
+       driver and 4.3 mV from the follower.
+     - reported figure
+     - The split is made again from 20 samples with one block's mismatch at a time, and the README
+       gives it with a decision on the tails (offset split record).
+     - make offset-split
+   * - FC10
+     - The bleeder spends 13 mW on a power-up transient of the pre-driver.
+     - fix at the wrong depth
+     - Kept, and made larger, for the reason and run in the pre-driver power-up note.
+     - rows vce and vce_noiref

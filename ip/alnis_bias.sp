@@ -2,7 +2,11 @@
 
 * reference, nx=1 at 200 ua
 * the emitter rsil puts 0.1 v plus the vbe gap to the sinks' 0.75 ma density on it
-xqref col vbn eref vss npn13G2 Nx=1
+* the 10 kohm base resistor drops 4 mv at the nominal base current. it keeps xqref out of deep
+* saturation in the moments before the fallback's injection reaches its collector, in which
+* ngspice stops with a timestep too small
+xqref col bref eref vss npn13G2 Nx=1
+xrbref vbn bref vss rppd w=0.5u l=19u b=0
 xrref eref vss vss rsil w=1u l=110u b=0
 
 * collector diode
@@ -11,22 +15,34 @@ xrref eref vss vss rsil w=1u l=110u b=0
 xqdref iref iref col vss npn13G2 Nx=1
 
 * base-current helper
-* the shared collector rppd takes about 0.4 v so the helper stays below 1.5 v at 2.625 v
+* the shared collector rppd takes about 0.5 v so the helpers stay below 1.45 v at 2.625 v,
+* also on the fallback, where vbn sits lower
 xqhelp chelp iref vbn vss npn13G2 Nx=1
-xrhelp vcc chelp vss rppd w=1u l=6u b=0
+xrhelp vcc chelp vss rppd w=1u l=7.5u b=0
 
 * fallback reference, fed from the supply
-* it holds the stages at roughly half their current or more while iref is late or missing,
+* it holds the stages at a quarter to a half of their current while iref is late or missing,
 * which keeps every vce below 1.5 v. rfb is rsil so that its current stays nearly flat from
-* fast_cold to fast_hot, at most 85% of what qfb takes. once iref flows, qfb saturates, its
-* helper turns off and iref alone sets vbn.
-xqfb cfb vbn efb vss npn13G2 Nx=1
+* fast_cold to fast_hot, below what qfb would take from vbn. once iref flows, qfb can sink no
+* more than rfb gives, fb falls, its helper turns off and iref alone sets vbn.
+* the 300 kohm base resistor keeps qfb out of saturation in that state: the base current it
+* would draw there drops enough vbe to hold qfb at rfb's current with 0.3 v or more of vce.
+* the capacitor lets its base follow vbn at once, so the fallback turns off at power-up
+* without an overcurrent
+xqfb cfb bfb efb vss npn13G2 Nx=1
+xrbfb vbn bfb vss rhigh w=0.5u l=110u b=0
+xcbfb vbn bfb cap_cmim w=8u l=8u
 xrefb efb vss vss rsil w=1u l=110u b=0
 * the diode takes one vbe, so qfb sits at about one vbe instead of two
 xqdfb fb fb cfb vss npn13G2 Nx=1
-xrfb vcc fb vss rsil w=1u l=1000u b=0
+xrfb vcc fb vss rsil w=1u l=1250u b=0
 xqhfb chelp fb vbn vss npn13G2 Nx=1
-cwfb fb vss 3f
+
+* injection diode from the fallback into the iref pin
+* with iref absent it feeds part of the fallback current to xqref's collector, so the reference
+* runs in its active region instead of saturating with no collector current. with iref flowing,
+* fb sits about 0.5 v below the pin and the diode is off
+xqinj fb fb iref vss npn13G2 Nx=1
 
 * pull-down, about 0.3 ma
 * the helpers' standing load, which keeps their loop fast
@@ -34,8 +50,4 @@ xrpd vbn vss vss rppd w=1u l=12.1u b=0
 
 * loop compensation on the high-impedance reference collector
 xccomp iref vss cap_cmim w=12u l=12u
-
-* wire-load estimates
-cwiref iref vss 5f
-cwvbn vbn vss 20f
 .ends alnis_bias

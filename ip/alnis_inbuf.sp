@@ -18,11 +18,19 @@ xqfn3 vcc inn on vss npn13G2 Nx=1
 xqfn4 vcc inn on vss npn13G2 Nx=1
 xqfn5 vcc inn on vss npn13G2 Nx=1
 
-* sink collector rsil, about 0.65 v at 4 ma
-* takes the sink's excess vce, which would otherwise reach 1.7 v at fast_hot, and
-* still 1.5 v there when the fallback reference runs the stages at 60%
-xrcp op scp vss rsil w=1u l=22u b=0
-xrcn on scn vss rsil w=1u l=22u b=0
+* sink collector diodes, 5 x nx=1 per side at the followers' density
+* they take one vbe off the sink's vce at any current, so the sinks stay below 1.5 v at
+* fast_hot on the fallback reference too, where a resistor would drop too little
+xqdp1 op op scp vss npn13G2 Nx=1
+xqdp2 op op scp vss npn13G2 Nx=1
+xqdp3 op op scp vss npn13G2 Nx=1
+xqdp4 op op scp vss npn13G2 Nx=1
+xqdp5 op op scp vss npn13G2 Nx=1
+xqdn1 on on scn vss npn13G2 Nx=1
+xqdn2 on on scn vss npn13G2 Nx=1
+xqdn3 on on scn vss npn13G2 Nx=1
+xqdn4 on on scn vss npn13G2 Nx=1
+xqdn5 on on scn vss npn13G2 Nx=1
 
 * sinks, 5 x nx=1 per side, 0.1 v on a shared emitter rsil
 xqsp1 scp vbn sep vss npn13G2 Nx=1

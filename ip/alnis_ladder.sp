@@ -1,10 +1,10 @@
 .subckt alnis_ladder a1p a3p a5p a7p a1n a3n a5n a7n vcc vss
 
-* shunt capacitors of the ladder, from tools/ladder_values.py --scale 1.2
-.param c1 = 39.2f
-.param c3 = 185.8f
-.param c5 = 307.5f
-.param c7 = 801.7f
+* shunt capacitors of the ladder, from tools/ladder_values.py --scale 1.14
+.param c1 = 41.2f
+.param c3 = 195.6f
+.param c5 = 323.7f
+.param c7 = 843.9f
 
 * stage capacitances that c1 and c7 take over; retune once the pre-driver and output driver are placed
 .param c1_absorbed = 18f
@@ -26,10 +26,6 @@ xc3p a3p vss cap_cmim w={side3*1u} l={side3*1u}
 xc5p d5p vss cap_cmim w={side5*1u} l={side5*1u}
 xr5p a5p d5p vss rsil w=4u l=2.15u b=0
 xc7p a7p vss cap_cmim w={side7*1u} l={side7*1u}
-cw1p a1p vss {cw_end}
-cw3p a3p vss {cw_tap}
-cw5p a5p vss {cw_tap}
-cw7p a7p vss {cw_end}
 
 * negative side
 xc1n a1n vss cap_cmim w={side1*1u} l={side1*1u}
@@ -37,10 +33,6 @@ xc3n a3n vss cap_cmim w={side3*1u} l={side3*1u}
 xc5n d5n vss cap_cmim w={side5*1u} l={side5*1u}
 xr5n a5n d5n vss rsil w=4u l=2.15u b=0
 xc7n a7n vss cap_cmim w={side7*1u} l={side7*1u}
-cw1n a1n vss {cw_end}
-cw3n a3n vss {cw_tap}
-cw5n a5n vss {cw_tap}
-cw7n a7n vss {cw_end}
 
 * terminations, 50 ohm each
 * a third of each is rsil so the composite moves about -15% to +20% over the corners
@@ -53,15 +45,16 @@ xrs2n s1n vtl vss rppd w=10u l=1u b=0
 xrl1n a7n l1n vss rsil w=4u l=8.45u b=0
 xrl2n l1n vtl vss rppd w=10u l=1u b=0
 
-* common-mode drop, 31 ohm carries both 7.5 mA pre-driver currents and the 5 mA bleeder:
-* the drop stays near 0.6 V in operation, and the bleeder keeps about 0.2 V across it while the
-* pre-driver is still off at power-up, so its collectors never sit at VCC (doc, pre-driver power-up note)
-xrcm1 vcc m1 vss rsil w=10u l=13.8u b=0
-xrcm2 m1 vtl vss rppd w=20u l=1.38u b=0
-* bleeder vtl to vss, about 376 ohm (5 mA): a third rsil like the other composites
-xrbl1 vtl bl vss rsil w=2u l=34.6u b=0
-xrbl2 bl vss vss rppd w=2u l=1.67u b=0
+* common-mode drop, 28.6 ohm carries both 7.5 mA pre-driver currents and the bleeder's 7.4 mA.
+* the drop stays near 0.64 v in operation. while the pre-driver is still off at power-up the
+* bleeder alone keeps about 0.2 v across it, so the pair's collectors never sit at vcc
+* (doc, pre-driver power-up note)
+xrcm1 vcc m1 vss rsil w=12u l=15.6u b=0
+xrcm2 m1 vtl vss rppd w=24u l=1.63u b=0
+* bleeder vtl to vss, about 250 ohm, a third rsil like the other composites
+* widths for 7.5 ma within the kit's current rating of each resistor
+xrbl1 vtl bl vss rsil w=5u l=58u b=0
+xrbl2 bl vss vss rppd w=8u l=4.87u b=0
 xcdec vtl vss cap_cmim w=51.6u l=51.6u
-cwtl vtl vss 5f
 
 .ends alnis_ladder

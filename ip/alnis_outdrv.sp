@@ -78,10 +78,4 @@ xrbp1 vcc bp vss rsil w=8u l=19u b=0
 xrbp2 bp outp vss rppd w=10u l=1.0u b=0
 xrbn1 vcc bn vss rsil w=8u l=19u b=0
 xrbn2 bn outn vss rppd w=10u l=1.0u b=0
-
-* wire-load estimates
-cwep ep vss 8f
-cwen en vss 8f
-cwop outp vss 15f
-cwon outn vss 15f
 .ends alnis_outdrv

@@ -35,6 +35,21 @@ def test_rc_figures():
     assert figures["bw_ghz"] == pytest.approx(expected["bw_ghz"], rel=1e-3)
     assert figures["bw_ghz"] == pytest.approx(1 / (2 * math.pi * TAU) / 1e9, rel=5e-3)
     assert figures["atten20_db"] == pytest.approx(expected["atten20_db"], abs=0.01)
+    assert figures["doublet_db"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_doublet_is_the_rise_above_dc():
+    # a lead of 1 dB between 1 and 1.122 MHz ahead of the rc roll-off
+    frequency = np.logspace(4, math.log10(40e9), 601)
+    zero, pole = 1e6, 1e6 * 10 ** (1 / 20)
+    lead = (1 + 1j * frequency / zero) / (1 + 1j * frequency / pole)
+    figures = measure.ac_figures(frequency, lead * rc_gain(frequency))
+    assert figures["doublet_db"] == pytest.approx(1.0, abs=0.01)
+    assert figures["gain_db"] == pytest.approx(0.0, abs=1e-3)
+
+    # a dip below the dc gain is no doublet
+    lag = 1 / lead
+    assert measure.ac_figures(frequency, lag * rc_gain(frequency))["doublet_db"] == pytest.approx(0.0, abs=1e-9)
 
 
 @pytest.mark.parametrize("binary", [True, False], ids=["binary", "ascii"])
@@ -59,10 +74,11 @@ def test_rc_through_main(tmp_path, run_measure, binary):
     code, figures, _, err = run_measure("ac", "--raw", path)
     assert code == 0, err
     expected = expected_rc(frequency, gain)
-    assert set(figures) == {"gain_db", "bw_ghz", "atten20_db"}
+    assert set(figures) == {"gain_db", "bw_ghz", "atten20_db", "doublet_db"}
     assert figures["gain_db"] == pytest.approx(expected["gain_db"], abs=1e-4)
     assert figures["bw_ghz"] == pytest.approx(expected["bw_ghz"], rel=1e-3)
     assert figures["atten20_db"] == pytest.approx(expected["atten20_db"], abs=0.01)
+    assert figures["doublet_db"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_bench_folder(tmp_path, run_measure, monkeypatch):

@@ -37,15 +37,25 @@ def worst(row, numbers):
     return min(numbers, key=margin)
 
 
+def drawn_cells(config):
+    data = tomllib.loads(Path(config).read_text())
+    return [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
+
+
 def table(config, values_path, run):
     values = {}
     with open(values_path, newline="") as handle:
         for record in csv.DictReader(handle):
             values.setdefault(record["row"], []).append(record)
 
+    drawn = drawn_cells(config)
+    if drawn:
+        source = (f"with {', '.join(drawn)} extracted from their layouts and the other blocks and the "
+                  "coil model as schematic")
+    else:
+        source = "on the schematic (no layout is extracted yet)"
     lines = [
-        f"Figures from `{run}`, on the schematic (no layout is extracted yet). "
-        "A blank cell is a corner that the row does not cover.",
+        f"Figures from `{run}`, {source}. A blank cell is a corner that the row does not cover.",
         "",
         "| row | figure | limit | unit | " + " | ".join(CORNERS) + " |",
         "|---" * (4 + len(CORNERS)) + "|",

@@ -1,0 +1,29 @@
+alnis steplong: thermal tail of the output after one edge held for 20 ns
+.include ip/alnis.sp
+
+vcc vcc 0 {vdd}
+iref vcc iref dc 200u
+
+* one 400 mvppd step at the pins nominal, 20 ps 10-90% edge at 1 ns, held to the end
+vsp sp vcc pwl(0 -0.2 0.9875n -0.2 1.0125n 0.2)
+vsn sn vcc pwl(0 0.2 0.9875n 0.2 1.0125n -0.2)
+rsp sp inp 50
+rsn sn inn 50
+
+xdut inp inn outp outn iref vcc 0 alnis
+
+rload outp outn 100
+cpadp outp 0 50f
+cpadn outn 0 50f
+
+.control
+save v(outp) v(outn)
+tran 2p 21.2n 0 2p
+let vdiff = v(outp)-v(outn)
+meas tran before avg vdiff from=0.5n to=0.95n
+meas tran early find vdiff at=1.3n
+meas tran late avg vdiff from=20.9n to=21.1n
+let tail_pct = 100*(late-early)/(late-before)
+print tail_pct
+.endc
+.end
