@@ -138,7 +138,8 @@ the runs that stand are in the README's results table.
      - Every vce bench prints the smallest Vce of each device group and headroom_v. The limit
        comes from the knee bench. Read 1% below the current at 1 V, the knee falls on the sink's
        4%/V output slope at 0.56 to 0.68 V, so the limit is taken 1% below that slope, 0.23 V
-       (headroom note). The follower sinks now take their excess voltage in a diode (FC4).
+       (headroom note), and the largest line reading over the corners, 0.232 V, sets the limit at
+       0.24 V. The follower sinks now take their excess voltage in diodes (FC4).
      - row headroom at every corner, printed rows sink_knee and sink_knee_line
    * - FC3
      - Self-heating gives a 0.4 dB doublet, and the ac bench took its reference at 10 MHz, inside
@@ -154,8 +155,9 @@ the runs that stand are in the README's results table.
      - The bleeder on the ladder level carries 7.4 mA instead of 5 mA, with R_CM at 28.6 ohm, so
        the pre-driver's power-up peak is lower. The follower sinks take their excess in five
        diode-connected devices instead of rsil, which holds their Vce on the fallback reference
-       at fast_hot. The aim of 50 mV below 1.5 V is not met in every variant; the rows and the
-       pending list say where.
+       at fast_hot. The aim of 50 mV below 1.5 V is met by the vce row (1.447 V at slow_cold) but
+       missed by 38 mV in vce_edge5 at slow_cold (1.462 V) and by 2 mV in iref_absent_vce at
+       fast_hot (1.452 V), which the pending list carries.
      - rows vce, vce_edge5, vce_ramp200n, vce_ramp1u, vce_noiref and its variants, iref_absent_vce
    * - FC5
      - `signoff sim` typed in a fresh shell failed with ModuleNotFoundError.

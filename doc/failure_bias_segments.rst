@@ -40,5 +40,5 @@ fallback current by about 10% (17.07 mA without it in the mirror bench at typica
 
 The 110 um resistors are now drawn as single straight bodies, and only the feed is folded, into
 ten segments of 125 um. The extracted driver current with iref present equals the schematic's
-within 0.01 mA at every corner (28.88 to 30.80 mA), and with iref absent it is 1 to 2% below
+within 0.01 mA at every corner (28.88 to 30.80 mA on the schematic of that time), and with iref absent it is 1 to 2% below
 the schematic, which is the safe side for the fallback.

@@ -48,5 +48,7 @@ moves most of that capacitance to vbn, in parallel with the capacitor. The extra
      - 19.55 (0.0%)
 
 The figures with the layout are from `signoff run signoff/alnis_bias.toml`, and those of the
-schematic from `signoff sim signoff/alnis_bias.toml mirror --schematic` at each corner. The row idrv
-reads 28.88 to 30.80 mA in every version.
+schematic from `signoff sim signoff/alnis_bias.toml mirror --schematic` at each corner. On the schematic of
+that time the row idrv read 28.88 to 30.80 mA in every version. The later schematic with the
+reference's base resistor and the injection diode reads 29.16 to 31.96 mA, the same with and
+without the layout.

@@ -29,10 +29,11 @@ The sink's current grows by 3.5 to 4.6% per volt above its knee (Early effect an
 so a current 1% below its value at 1 V is reached on that slope, 0.3 to 0.4 V before the device
 leaves its active region, and says nothing of the headroom. At 0.35 V the slow_cold tail still
 carries its full current within 0.02% of the line through its output slope, and it falls 3% below
-that line at 0.16 V. The limit of the headroom row is therefore the larger knee_line_v, 0.23 V
-at slow_hot. Both readings are printed at every corner by the rows sink_knee and sink_knee_line,
+that line at 0.16 V. The limit of the headroom row is therefore the largest knee_line_v over
+the corners, 0.232 V at slow_hot in the run named in the README's table, rounded up to 0.24 V. Both readings are printed at every corner by the rows sink_knee and sink_knee_line,
 which gate nothing. Note that a sink's output slope also modulates a split tail with the emitter's
 swing, but equally at every collector voltage above the knee, so headroom does not change it.
 
-The figures above are from the knee bench on the schematic (signoff sim at slow_cold and
-slow_hot, 2026-12-25); the figures of the run that stands are in the README's table.
+The figures in the table above are from the knee bench on the schematic of an earlier state of the
+bias block (signoff sim at slow_cold and slow_hot, 2026-12-25); the figures of the run that stands
+are in the README's table (rows sink_knee and sink_knee_line).

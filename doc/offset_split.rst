@@ -76,5 +76,4 @@ about 16%, so the root-sum-square and the full run's sigma agree only within tho
 errors.
 
 Figures from ``make offset-split`` (20 samples at tt, a signoff run of each configuration under
-build/offset_split/) on 2026-12-25, on commit 7999789 with uncommitted changes in ip/ or the
-offset bench.
+build/offset_split/) on 2026-12-25, on commit d9ebfb7.
