@@ -22,7 +22,20 @@ forward by 0.89 V and about 45 uA of base current. A 10 kohm rppd in its base dr
 and keeps it out of deep saturation, and the three runs completed. At the nominal 0.4 uA of base
 current it costs about 4 mV, or about 2% of every stage's current.
 
+Two other changes were tried on copies and dropped. A resistor from the helper's collector into
+vbn as the only fallback, with no fallback mirror, needs less current than the pull-down and the
+sinks' base currents together, or it overrides iref; with the kit's spread of beta that left a
+window so narrow that the supply current with iref present rose from 58 to 87 mA at typical. A
+2 pF cap_cmim on vbn let two of three stalled runs complete, but the overshoot of the biasstep
+bench rose to 19.3% against its 20% limit, so it was not taken. The injection diode that is now in
+the design came after these: with iref absent it feeds part of the fallback current into the iref
+pin, so xqref conducts in its active region, and with the 10 kohm base resistor every vce variant
+with iref absent completed at every corner (the runs without either one still stalled at two
+corners).
+
 The ramped benches also fed iref from an ideal current source, which pushed the iref pin above VCC
 while the supply was still below two Vbe and drove the helper into saturation. Those benches now
 use a source whose current falls off within 0.2 V of VCC, as the reference mirror of the
-integrating chip does.
+integrating chip does. The first such source used max() of the headroom, whose kink at zero
+stopped the 5 ps vce run at slow_cold on the helper while the pin sat 20 mV below VCC during the
+ramp; a smooth tanh roll-off between 0 and 0.2 V of headroom let it complete.

@@ -157,24 +157,31 @@ tran {step} {stop} 0 {step}
 .end
 """
 
-VARIANTS = [
-    ("vce", "largest and smallest collector-emitter voltage of every npn13G2",
-     dict(ramp="20n", pattern="prbs7.inc", iref=True, patdelay="0", stop="35n", window="25n", step="2p")),
-    ("vce_edge5", "vce with 5 ps pattern edges",
-     dict(ramp="20n", pattern="prbs7_edge5.inc", iref=True, patdelay="0", stop="35n", window="25n", step="1p")),
-    ("vce_ramp200n", "vce over a 200 ns supply ramp",
-     dict(ramp="200n", pattern="prbs7.inc", iref=True, patdelay="200n", stop="215n", window="205n", step="20p")),
-    ("vce_ramp1u", "vce over a 1 us supply ramp",
-     dict(ramp="1u", pattern="prbs7.inc", iref=True, patdelay="1u", stop="1.015u", window="1.005u", step="20p")),
-    ("vce_noiref", "vce with iref absent",
-     dict(ramp="20n", pattern="prbs7.inc", iref=False, patdelay="0", stop="35n", window="25n", step="2p")),
-    ("vce_noiref_edge5", "vce with iref absent and 5 ps pattern edges",
-     dict(ramp="20n", pattern="prbs7_edge5.inc", iref=False, patdelay="0", stop="35n", window="25n", step="1p")),
-    ("vce_noiref_ramp200n", "vce with iref absent over a 200 ns supply ramp",
-     dict(ramp="200n", pattern="prbs7.inc", iref=False, patdelay="200n", stop="215n", window="205n", step="20p")),
-    ("vce_noiref_ramp1u", "vce with iref absent over a 1 us supply ramp",
-     dict(ramp="1u", pattern="prbs7.inc", iref=False, patdelay="1u", stop="1.015u", window="1.005u", step="20p")),
+# supply ramp, pattern, stop time, start of the headroom window and time step of each timing;
+# the slow ramps hold the input until the supply is up
+TIMINGS = [
+    ("", dict(ramp="20n", pattern="prbs7.inc", patdelay="0", stop="35n", window="25n", step="2p")),
+    ("_edge5", dict(ramp="20n", pattern="prbs7_edge5.inc", patdelay="0", stop="35n", window="25n", step="1p")),
+    ("_ramp200n", dict(ramp="200n", pattern="prbs7.inc", patdelay="200n", stop="215n", window="205n", step="20p")),
+    ("_ramp1u", dict(ramp="1u", pattern="prbs7.inc", patdelay="1u", stop="1.015u", window="1.005u", step="20p")),
 ]
+
+TITLES = {
+    "vce": "largest and smallest collector-emitter voltage of every npn13G2",
+    "vce_edge5": "vce with 5 ps pattern edges",
+    "vce_ramp200n": "vce over a 200 ns supply ramp",
+    "vce_ramp1u": "vce over a 1 us supply ramp",
+    "vce_noiref": "vce with iref absent",
+    "vce_noiref_edge5": "vce with iref absent and 5 ps pattern edges",
+    "vce_noiref_ramp200n": "vce with iref absent over a 200 ns supply ramp",
+    "vce_noiref_ramp1u": "vce with iref absent over a 1 us supply ramp",
+}
+
+
+def variants():
+    return [(prefix + suffix, TITLES[prefix + suffix], dict(timing, iref=iref))
+            for iref, prefix in ((True, "vce"), (False, "vce_noiref"))
+            for suffix, timing in TIMINGS]
 
 
 def vce_bench(name, title, merged, ramp, pattern, iref, patdelay, stop, window, step):
@@ -245,7 +252,7 @@ def main():
     if not found:
         raise SystemExit("no npn13G2 found below " + TOP)
     merged = groups(found)
-    for name, title, options in VARIANTS:
+    for name, title, options in variants():
         Path(args.benches, f"{name}.sp").write_text(vce_bench(name, title, merged, **options))
     body = "\n".join(control_lines(merged, "25n"))
     Path(args.benches, "iref_absent.sp").write_text(ABSENT.format(saves="\n".join(saves(merged)), body=body))

@@ -115,7 +115,8 @@ bench out because no row holds it. The swing is the prbs bench's swing_mvppd at 
 run named above the results table. The supply current in the `levels` bench is 61.7 mA at
 typical and 60.7 to 62.7 mA over the corners. The channel is non-inverting from inp to outp. It
 runs from -20 to 105 C. The rated input is given at the pins. The 50 ohm rsil termination passes
-0.43 to 0.59 of a 50 ohm source to the pins over the corners, so a source of 800 mVppd gives 345
+0.43 to 0.59 of a 50 ohm source to the pins over the corners (the divider that the prbs_min bench
+prints in the results table's run, input buffer as schematic), so a source of 800 mVppd gives 345
 to 471 mVppd there.
 
 ## Blocks
@@ -132,11 +133,13 @@ to 471 mVppd there.
 Every current sink carries about 0.1 V on its emitter rsil, because one vbn feeds them all at equal
 current density. Each drawn block uses repeated Nx = 1 devices. The terminations Rs, RL, R_CM, the
 bleeder and the back-terminations are rsil in series with rppd, with about a third in rsil,
-because rsil alone moves by -26% to +41% over the corners. The input termination is rsil alone,
+because rsil alone moves by -26% to +41% over the corners (the kit's bcs and wcs spread and TC,
+by hand). The input termination is rsil alone,
 since only the input amplitude depends on it.
 
 The ladder level is set by R_CM, which carries both pre-driver currents and the bleeder's 7.4 mA.
-The bleeder keeps about 0.2 V across R_CM while the pre-driver is still off at power-up, so that
+The bleeder keeps about 0.2 V across R_CM while the pre-driver is still off at power-up (both
+figures by hand from the schematic's values), so that
 the pair's collectors never sit at VCC while its tails already pull its emitters down (pre-driver
 power-up note, which also gives the run without it). The follower sinks take their excess
 voltage in diode-connected devices, which drop one Vbe at any current, so the sinks stay below
@@ -147,7 +150,7 @@ vbn through its own helper and feeds part of its current into the iref pin throu
 that the reference device runs in its active region. It holds the stages at about a quarter to a
 half of their current (row iref_fallback, which also checks that the fallback never takes over).
 Once iref flows, the fallback device asks for more than its feed gives, its node falls about 0.5 V
-below the pin, its helper and the injection diode turn off and iref alone sets the current. A
+below the pin (by hand), its helper and the injection diode turn off and iref alone sets the current. A
 300 kohm base resistor keeps the fallback device out of saturation in that state, and a 10 kohm
 base resistor does the same for the reference device in the moments before the injection
 reaches it (fallback saturation note).
@@ -164,7 +167,7 @@ series from the taps towards C3 and C5, which cancels the adjacent mutuals. M26 
 uncompensated. Every inductance carries a series resistance for Q = 10 at 7.5 GHz and 27 C, with a
 TC of 3.5e-3/K. The first cut was scaled by 1.2. Once the ac bench took its reference at 10 kHz
 instead of 10 MHz, below the self-heating doublet, the bandwidth at fast_cold read 9.09 GHz against
-the 9 GHz limit, so the ladder, coil and capacitors were scaled down by 5% together.
+the 9 GHz limit (a dev run of the ac bench on the schematic, 2026-12-25; bandwidth reference note), so the ladder, coil and capacitors were scaled down by 5% together.
 
 ## Layout
 
@@ -201,7 +204,7 @@ estimates any more.
 | noise | slow_hot | 432.4 uVrms | 428.4 uVrms |
 
 The extracted wiring adds capacitance on the ladder nodes (up to 9 fF at a7) and about 14 fF on
-each output, so the bandwidth falls by 3 to 4% and the output's return loss by 1.3 dB. The lower
+each output (extracted, from the pex of each block's own analog run), so the bandwidth falls by 3 to 4% and the output's return loss by 1.3 dB. The lower
 bandwidth also takes a little off the overshoot and the integrated noise.
 
 ![alnis_outdrv](doc/alnis_outdrv_layout.png)
@@ -266,7 +269,7 @@ stay as they are. A lower offset would need more devices in the output pair and 
 (four times the devices halve their share) or a trim, which the specification leaves out.
 
 The channel's gain rises by about 0.4 dB below 1 GHz, and a held step creeps by about 4% of its
-height over 20 ns, both from the devices' self-heating (thermal tail note, rows doublet and
+height over 20 ns (rows doublet and thermal_tail at typical in the results table's run), both from the devices' self-heating (thermal tail note, rows doublet and
 thermal_tail). The crossings of process, supply and temperature that the five corners leave out
 are recorded in `doc/crossings.rst`.
 
