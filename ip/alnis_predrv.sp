@@ -19,10 +19,10 @@ xqn6 on in en vss npn13G2 Nx=1
 xqn7 on in en vss npn13G2 Nx=1
 xqn8 on in en vss npn13G2 Nx=1
 
-* degeneration, 40 ohm between the emitters
+* degeneration, 37 ohm between the emitters
 * rppd rather than rsil because the gain must hold at slow_hot; rsil alone
 * would take 25% off the swing there and close the eye
-xrdeg ep en vss rppd w=10u l=1.27u b=0
+xrdeg ep en vss rppd w=10u l=1.155u b=0
 
 * split tails, 10 x nx=1 per side, 0.1 v on a shared emitter rsil
 xqtp1 ep vbn tep vss npn13G2 Nx=1

@@ -24,12 +24,14 @@ NPN_GDS = os.path.join(PDK, "libs.ref", "sg13g2_pr", "gds", "sg13g2_pr.gds")
 # 1 um width, and in simulation every inner node of the base resistor leaks through rshunt,
 # which moved the fallback current by about 10%
 EMITTER_RSIL = (1.0, 110.0)
+REF_EMITTER_RSIL = (1.0, 109.0)
 BASE_RHIGH = (0.5, 110.0)
-FEED_RSIL = (1.0, 1250.0, 10)
+FEED_RSIL = (1.0, 1000.0, 10)
 REF_BASE_RPPD = (0.5, 19.0)
 HELPER_RPPD = (1.0, 7.5)
 PULLDOWN_RPPD = (1.0, 12.1)
 CAP_SIDE = 12.0
+HELPER_CAP_SIDE = 20.0
 SPEEDUP_CAP_SIDE = 8.0
 
 # placement in um
@@ -227,10 +229,10 @@ via(bref_x, vbn_y, "Metal2", "Metal3")
 
 # emitter resistors, a mirrored pair between the matched devices
 emitter_ends = {}
-for name, side in (("ref", 1), ("fb", -1)):
+for name, side, size in (("ref", 1, REF_EMITTER_RSIL), ("fb", -1, EMITTER_RSIL)):
     x = row[name][0]
-    left = x + 2.0 * side - EMITTER_RSIL[0] / 2
-    start, end = single("rsil", EMITTER_RSIL, left, BAND_TOP)
+    left = x + 2.0 * side - size[0] / 2
+    start, end = single("rsil", size, left, BAND_TOP)
     box("Metal2", x + 0.3, -4.6, x + 0.925, -0.785)
     box("Metal2", x + (0.3 if side > 0 else 0.925), -4.6, x + 2.35 * side, -4.0)
     via(pad_to(start, -4.3), -4.3, "Metal1", "Metal2")
@@ -295,6 +297,16 @@ box("Metal5", pull_centre - 0.75, cap_top + MIM_METAL5 - 0.1, pull_centre + 0.75
 via(pull_centre, tab_y, "Metal1", "Metal5", 3, 2)
 box("Metal1", pull_foot[0], tab_y - 0.4, pull_foot[2], pull_foot[3])
 
+# helper collector capacitor below the compensation capacitor, its top plate up to chelp on
+# topmetal1 between the reference diode and the reference
+helper_cap_top = cap_bottom - 3.0
+helper_cap_bottom = helper_cap_top - HELPER_CAP_SIDE
+pcell("cmim", {"w": um(HELPER_CAP_SIDE), "l": um(HELPER_CAP_SIDE)}, cap_left, helper_cap_bottom)
+chelp_stack_x = x_ref - 5.0
+via(chelp_stack_x, chelp_y, "Metal3", "TopMetal1")
+box("TopMetal1", chelp_stack_x - STACK_TOP, helper_cap_top - 2.5, chelp_stack_x + STACK_TOP,
+    chelp_y + STACK_TOP)
+
 # fb: diode collector down to the fallback helper's base, and up to the feed resistor
 x, y = row["dfb"]
 fb_x = x_hfb - 2.5
@@ -346,9 +358,10 @@ label("Metal1", "vss", (ring_left + ring_right) / 2, ring_bottom - RING_METAL / 
 # vss returns: emitter resistors, capacitor bottom plate
 for end in emitter_ends.values():
     box("Metal1", end[0], ring_bottom, end[2], end[3])
-box("Metal5", ring_left, cap_bottom + 1.0, cap_left, cap_top - 2.0)
-for y in (cap_bottom + 2.0, cap_bottom + 4.5, cap_bottom + 7.0):
-    via(ring_left + RING_METAL / 2, y, "Metal1", "Metal5", 3, 2)
+for bottom, side in ((cap_bottom, CAP_SIDE), (helper_cap_bottom, HELPER_CAP_SIDE)):
+    box("Metal5", ring_left, bottom + 1.0, cap_left, bottom + side - 2.0)
+    for y in (bottom + 2.0, bottom + 4.5, bottom + 7.0):
+        via(ring_left + RING_METAL / 2, y, "Metal1", "Metal5", 3, 2)
 
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
 layout.write(GDS)
