@@ -94,3 +94,19 @@ offset-split: build
 
 clean:
 	rm -rf build
+
+# long records on the channel model, outside CI, recorded in doc/model.rst
+.PHONY: model-eyes touchstone
+MODEL_CORNERS := tt slow_hot slow_cold fast_cold fast_hot
+
+model-eyes: build
+	signoff sim signoff/alnis.toml model --corner $(CORNER) --out build/model_$(CORNER)
+	$(PYTHON) -m alnis.records eyes build/model_$(CORNER)/spec/model/$(CORNER)/model.npz build/model_records_$(CORNER)
+
+touchstone: build
+	mkdir -p build/touchstone
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim signoff/alnis.toml model --corner $$corner --out build/model_$$corner || exit 1; \
+	  cp build/model_$$corner/spec/model/$$corner/alnis_$$corner.s2p build/touchstone/ || exit 1; \
+	done
+	$(PYTHON) -m alnis.records touchstone $(patsubst %,build/touchstone/alnis_%.s2p,$(MODEL_CORNERS))
