@@ -106,7 +106,7 @@ def _full_poles(poles, residues):
     return np.array(full_poles, dtype=complex), np.array(full_residues, dtype=complex)
 
 
-def fit_rational(frequency, response, real_poles, complex_poles, constant=False):
+def fit_rational(frequency, response, real_poles, complex_poles, constant=False, spacing="log"):
     """Vector fit of a sampled transfer function; returns the Rational and its largest error.
 
     The error is the largest magnitude of fit less data, as a share of the data's largest magnitude.
@@ -133,7 +133,7 @@ def fit_rational(frequency, response, real_poles, complex_poles, constant=False)
     with warnings.catch_warnings():
         warnings.simplefilter("ignore")
         try:
-            fitter.vector_fit(n_poles_real=real_poles, n_poles_cmplx=complex_poles,
+            fitter.vector_fit(n_poles_real=real_poles, n_poles_cmplx=complex_poles, init_pole_spacing=spacing,
                               fit_constant=constant, fit_proportional=False)
         except (np.linalg.LinAlgError, ValueError) as error:
             raise ModelError(f"the vector fit failed ({error})") from error

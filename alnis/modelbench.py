@@ -21,13 +21,13 @@ from alnis.model import Channel, ModelError, Rational
 from alnis.rawfile import RawFileError
 
 ROOT = Path(__file__).resolve().parent.parent
-FIT_LOW = 100e6
+FIT_LOW = 100e3
 FIT_HIGH = 100e9
 NOISE_SEED = 20
 EYE_BITS = 127 * 5
 
 # pole counts of each fit, real and complex pairs
-ORDERS = {"front": (1, 2), "ladder": (1, 5), "driver": (1, 2), "zin": (1, 2), "zout": (1, 3)}
+ORDERS = {"front": (1, 2), "ladder": (2, 4), "driver": (2, 1), "zin": (1, 1), "zout": (2, 2)}
 
 
 # decks

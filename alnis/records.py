@@ -1,6 +1,6 @@
 """Long records on the channel model: PRBS7 and PRBS15 eyes, the output spectrum and Touchstone figures.
 
-Run as ``python3 -m alnis.records eyes MODEL.npz OUT`` or ``python3 -m alnis.records touchstone FILE.s2p ...``,
+Run as ``python3 -m alnis.records eyes MODEL.npz OUT``, ``parts MODEL.npz`` or ``touchstone FILE.s2p ...``,
 where MODEL.npz is the fit that the model bench leaves in its run folder. Figures are printed as
 ``name = value`` lines.
 """
@@ -61,6 +61,19 @@ def eyes(channel, folder, seed=modelbench.NOISE_SEED):
     return figures
 
 
+def parts(fits):
+    """Gain, poles and zeros of each fitted part, poles and zeros as s / 2 pi in GHz."""
+    lines = []
+    for name, rational in fits.items():
+        hertz = 1 / (2 * math.pi * 1e9)
+        poles = sorted(rational.poles, key=abs)
+        zeros = sorted(rational.zeros(), key=abs)
+        lines.append(f"{name}: dc {rational.dc_gain:.6g}, constant {rational.constant:.4g}")
+        lines.append("  poles " + ", ".join(f"{p.real * hertz:.2f}{p.imag * hertz:+.2f}j" for p in poles))
+        lines.append("  zeros " + ", ".join(f"{z.real * hertz:.2f}{z.imag * hertz:+.2f}j" for z in zeros))
+    return lines
+
+
 def touchstone_figures(path):
     import skrf
 
@@ -84,6 +97,8 @@ def main(argv=None):
     eye_command = commands.add_parser("eyes", help="PRBS7 and PRBS15 eyes with noise, the PRBS15 spectrum, a tone")
     eye_command.add_argument("model", help="model.npz of a model bench run")
     eye_command.add_argument("out", help="folder for the spectrum")
+    part_command = commands.add_parser("parts", help="gain, poles and zeros of each fitted part")
+    part_command.add_argument("model", help="model.npz of a model bench run")
     stone = commands.add_parser("touchstone", help="S21 and S22 figures of Touchstone files")
     stone.add_argument("files", nargs="+")
     arguments = parser.parse_args(argv)
@@ -96,6 +111,10 @@ def main(argv=None):
             results = eyes(channel, arguments.out)
             for name, value in results.items():
                 print(f"{name} = {value:.6g}")
+        elif arguments.command == "parts":
+            _, fits, corner = modelbench.load(arguments.model)
+            print(f"# model fitted at {corner}, {arguments.model}")
+            print("\n".join(parts(fits)))
         else:
             for path in arguments.files:
                 print(f"# {path}")
