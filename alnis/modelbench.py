@@ -46,7 +46,7 @@ def _channel_body(path):
             inside = False
             continue
         if inside:
-            if words[0].startswith("+") or "=" in line:
+            if words[0][0].lower() not in "xc" or "=" in line:
                 raise ModelError(f"{path}: the top cell line {line!r} is not a plain instance or capacitor")
             body.append(words)
     if not body:

@@ -69,8 +69,8 @@ def parts(fits):
         poles = sorted(rational.poles, key=abs)
         zeros = sorted(rational.zeros(), key=abs)
         lines.append(f"{name}: dc {rational.dc_gain:.6g}, constant {rational.constant:.4g}")
-        lines.append("  poles " + ", ".join(f"{p.real * hertz:.2f}{p.imag * hertz:+.2f}j" for p in poles))
-        lines.append("  zeros " + ", ".join(f"{z.real * hertz:.2f}{z.imag * hertz:+.2f}j" for z in zeros))
+        lines.append("  poles " + ", ".join(f"{p.real * hertz:.4g}{p.imag * hertz:+.4g}j" for p in poles))
+        lines.append("  zeros " + ", ".join(f"{z.real * hertz:.4g}{z.imag * hertz:+.4g}j" for z in zeros))
     return lines
 
 

@@ -280,3 +280,30 @@ def test_step_deck_needs_its_include_and_pulses(tmp_path):
     assert pulses["vsp"] == pytest.approx([-0.2, 0.2, 0.5e-9, 25e-12, 25e-12, 2e-9, 6e-9])
     assert pulses["vsn"][:2] == [0.2, -0.2]
     assert ".include h\n.include n\n.include t" in deck
+
+
+# records
+
+def test_touchstone_figures_of_a_known_network(tmp_path):
+    import skrf
+
+    from alnis import records
+
+    frequency = np.logspace(5, np.log10(40e9), 301)
+    s = np.zeros((len(frequency), 2, 2), dtype=complex)
+    s[:, 1, 0] = 2.0 / (1 + 1j * frequency / 7e9)
+    s[:, 1, 1] = 1.0 / 3.0
+    network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=s, z0=100.0)
+    network.write_touchstone(str(tmp_path / "known"), form="ri")
+    figures = records.touchstone_figures(tmp_path / "known.s2p")
+    assert figures["s21_db"] == pytest.approx(20 * math.log10(2.0), abs=1e-6)
+    assert figures["s21_bw_ghz"] == pytest.approx(7.0, rel=5e-3)
+    assert figures["s21_atten20_db"] == pytest.approx(10 * math.log10(1 + (20 / 7) ** 2), abs=0.01)
+    assert figures["s22_rl_db"] == pytest.approx(20 * math.log10(3.0), abs=1e-6)
+
+
+def test_touchstone_figures_refuse_a_missing_file(tmp_path):
+    from alnis import records
+
+    with pytest.raises(ModelError, match="no such file"):
+        records.touchstone_figures(tmp_path / "absent.s2p")

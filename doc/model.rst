@@ -1,0 +1,355 @@
+Channel model
+=============
+
+The channel model (``alnis/model.py``) is a cascade of three linear parts and one static
+nonlinearity, from the differential source EMF e(t) to the differential output v(t) across the
+100 ohm load:
+
+.. math::
+
+   I(s) = G(s)\,E(s), \qquad X(s) = Z(s)\,I(s), \qquad
+   y = x + c_3 x^3 + c_5 x^5, \qquad V(s) = A(s)\,Y(s) + N(s)
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - blocks
+     - fitted from
+     - fit
+   * - G(s), Norton current over source EMF
+     - alnis_bias, alnis_inbuf, alnis_predrv
+     - AC sweep, collectors held at the ladder's DC level by voltage sources
+     - vector fit, 1 real pole and 2 complex pairs, with a constant
+   * - Z(s), transimpedance a1 to a7
+     - alnis_ladder, alnis_coil, with the pre-driver's collectors and the output driver as load
+     - AC sweep, 1 A test current into a1p and out of a1n, input idle
+     - vector fit, 2 real poles and 4 complex pairs
+   * - c3, c5, compression of the output driver
+     - alnis_outdrv, driven from the ladder, loaded with 100 ohm and the pads
+     - DC sweep of the same test current from -6 to 6 mA (about +-280 mV at a7)
+     - least squares on x, x^3 and x^5, divided by its own slope at zero
+   * - A(s), output over a7
+     - alnis_outdrv, as above
+     - the same AC sweep as Z(s)
+     - vector fit, 2 real poles and 1 complex pair, with a constant
+   * - N(s), output noise
+     - the whole channel
+     - ``.noise`` of v(outp,outn), 10 MHz to 40 GHz
+     - Gaussian noise from a seeded generator, shaped to the density
+
+Each rational part is held in pole-residue form, H(s) = d + sum of r_k/(s - p_k), as scikit-rf's
+vector fitting returns it. Its zeros are the roots of the numerator over the common denominator.
+The time response advances every mode x' = p x + u exactly for an input that is linear between
+samples (a first-order hold), at 1 ps steps for the pattern runs and 0.5 ps for the step. Every
+run starts settled at its first sample. Noise outside 10 MHz to 40 GHz is taken as zero.
+
+The model bench (``python3 -m alnis.modelbench``, bench ``model`` in ``signoff/alnis.toml``) writes
+and runs its own decks in the run folder through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so
+every part is fitted at the corner of the run, with the drawn blocks extracted. One deck holds three
+copies of the top cell, taken from ``ip/alnis.sp`` with its wire loads: the channel (ladder sweep,
+driver sweep and ``.noise``), its front end alone (G and the input impedance) and the channel
+without its load (the output impedance for S22). The AC sweeps run from 100 kHz to 100 GHz at 40
+points a decade. The second deck is ``benches/step.sp`` itself, so the transistor step and the
+model's step see the same 20 ps input edges. The bench then prints the figures below, writes the
+fit (``model.npz``) and a Touchstone file, and exits non-zero when ngspice reports an error, a raw
+file is missing or garbled, or a fit fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - rise_err_pct
+     - 20-80% rise of the model's step against the transistor step, relative error (row model_rise)
+   * - eye_pct
+     - PRBS7, 10 Gb/s, 800 mVppd source, 635 bits with the first 127 left out, the model's noise
+       added from seed 20; vertical opening as a share of the swing (row model_eye)
+   * - ladder_undershoot_pct
+     - undershoot of the step response of Z(s) with a zero rise time (row model_undershoot)
+   * - ladder_zero_pos_ghz, ladder_zero_neg_ghz
+     - the real-axis zero pair of Z(s), as s/2 pi
+   * - ladder_notch_ghz, ladder_notch_sigma_ghz
+     - the complex zero pair nearest the imaginary axis, imaginary and real part over 2 pi
+   * - \*_fit_err_pct
+     - largest error of each fit over the sweep, as a share of the sweep's largest magnitude
+   * - driver_c3_per_v2, driver_c5_per_v4, driver_hd3_dbc
+     - normalised compression terms, and the HD3 that they give at 600 mVppd out
+   * - noise_uvrms
+     - the noise density integrated from 10 MHz to 10 GHz
+
+Coupling zeros
+--------------
+
+The negative mutual inductance in the tap branches puts a real zero pair into Z(s). With Lc3 and
+Lc5 in place the branches keep only the alternate coupling M26, and the fit finds the pair at
++20.8 and -17.9 GHz at typical, with the notch of the alternate coupling at 26.1 GHz, 2.5 GHz left
+of the axis. A nodal analysis of the ideal ladder (``tools/ladder_zeros.py``, element values read
+from ``ip/``, 6 ohm in the C5 branch, no stage capacitance) gives +20.80 and -18.07 GHz and a notch at
+26.45 GHz. Without Lc3 and Lc5 the fit gives +16.3 and -14.3 GHz and a notch at 63.0 GHz, the
+nodal analysis +16.34 and -14.39 GHz and 64.0 GHz. The pair does not sit at 1/sqrt(M24 C3)
+(40.7 GHz), because the three couplings and both tap branches act together. The nodal analysis,
+which contains no fitted element, places the pair where the fit does. Without the compensation the
+pair moves towards the origin, and the undershoot of the ladder's own step grows about threefold.
+
+Fit errors and agreement
+------------------------
+
+The figures below are from ``make touchstone`` on commit 313789d (the model bench at each corner,
+extracted drawn blocks), and they come from the model except rise_transistor_ps, which is the
+transistor step of the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ladder fit
+     - driver fit
+     - output impedance fit
+     - compression fit
+     - zero pair (GHz)
+     - notch (GHz)
+   * - tt
+     - 0.0001%
+     - 0.006%
+     - 0.05%
+     - 0.012%
+     - +20.79, -17.86
+     - 26.11
+   * - slow_hot
+     - 0.0000%
+     - 0.011%
+     - 0.14%
+     - 0.073%
+     - +20.31, -16.52
+     - 24.97
+   * - slow_cold
+     - 0.0001%
+     - 0.023%
+     - 0.07%
+     - 0.011%
+     - +19.80, -17.12
+     - 24.94
+   * - fast_cold
+     - 0.0002%
+     - 0.009%
+     - 0.11%
+     - 0.018%
+     - +21.55, -18.83
+     - 27.44
+   * - fast_hot
+     - 0.0001%
+     - 0.003%
+     - 0.06%
+     - 0.010%
+     - +22.00, -18.63
+     - 27.46
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - rise_transistor_ps
+     - rise_model_ps
+     - rise_err_pct
+     - eye_mv
+     - eye_pct
+     - ladder_undershoot_pct
+     - bench time
+   * - tt
+     - 33.93
+     - 33.53
+     - 1.19
+     - 634.2
+     - 98.58
+     - 1.32
+     - 29 s
+   * - slow_hot
+     - 38.85
+     - 38.69
+     - 0.42
+     - 672.4
+     - 95.45
+     - 1.15
+     - 122 s
+   * - slow_cold
+     - 35.79
+     - 35.36
+     - 1.21
+     - 573.6
+     - 97.65
+     - 1.29
+     - 26 s
+   * - fast_cold
+     - 31.01
+     - 30.46
+     - 1.79
+     - 571.9
+     - 97.82
+     - 1.45
+     - 65 s
+   * - fast_hot
+     - 32.37
+     - 32.03
+     - 1.07
+     - 681.0
+     - 98.98
+     - 1.34
+     - 131 s
+
+The bench time is the two ngspice runs on one thread, with other simulations sharing the machine.
+The hot corners take longest, mostly in the operating point of the three copies.
+
+At typical the transistor prbs bench (``signoff sim signoff/alnis.toml prbs --corner tt`` on the
+same commit) reads 623.4 mV of eye in 637.2 mVppd of swing (97.83%), and the model 634.2 mV in
+643.3 mVppd (98.58%). The model's noise integrates to the noise row's own figure at every corner
+(391.7 uVrms at typical), because both come from the same ``.noise``.
+
+The self-heating doublet is modelled. Fitting from 100 kHz puts one pole and zero pair near
+14 MHz into G(s), Z(s) and A(s). It carries the 0.31 dB rise of the driver's gain and the 0.19 dB
+rise of the front end's between 100 kHz and 100 MHz to within the fit errors above. One time
+constant stands in for the devices' spread of thermal time constants, so the slow tail of a long
+held level (about 4% over 20 ns on the transistors, in the note on the thermal tail) is carried
+only in its sum. On the PRBS7 eye the model reads 10.8 mV (1.7% of the swing) above the
+transistors at typical, and this difference bounds what the single time constant and the parts
+listed at the end cost there.
+
+The model_undershoot row
+------------------------
+
+The row model_undershoot holds ladder_undershoot_pct at 2.3% at every corner. With the coil as
+drawn the figure reads 1.15 to 1.45% over the five corners (table above). With Lc3 and Lc5 left
+out it reads 3.22 to 4.41% (runs below), so the limit lies between the two, 0.85 points above the
+highest compensated figure and 0.92 points below the lowest uncompensated one. The figure is taken
+with a zero rise time because the bench's 20 ps edges hide most of the compensation's effect. Under
+the fault the model's step of the whole channel with those edges (undershoot_model_pct) reads only
+1.74 to 2.21%, below the 2.5% of the undershoot row.
+
+The fault compensation_missing (``tests/faults/compensation_missing.patch``) removes Lc3 and Lc5
+and their loss from ``ip/alnis_coil.sp``. It was applied to a copy of the worktree at commit
+313789d, and ``signoff sim signoff/alnis.toml model --corner CORNER`` was run there at each corner.
+Every figure is from the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ladder_undershoot_pct
+     - model_undershoot
+     - zero pair (GHz)
+     - notch (GHz)
+     - bench time
+   * - tt
+     - 3.89
+     - missed
+     - +16.28, -14.25
+     - 62.96
+     - 39 s
+   * - slow_hot
+     - 3.22
+     - missed
+     - +15.90, -13.22
+     - 59.93
+     - 81 s
+   * - slow_cold
+     - 3.80
+     - missed
+     - +15.53, -13.63
+     - 60.19
+     - 43 s
+   * - fast_cold
+     - 4.41
+     - missed
+     - +16.89, -15.16
+     - 66.31
+     - 51 s
+   * - fast_hot
+     - 3.91
+     - missed
+     - +17.21, -14.91
+     - 66.13
+     - 143 s
+
+Long records
+------------
+
+``make model-eyes`` runs the model bench at one corner (CORNER=tt by default) and then
+``python3 -m alnis.records eyes`` on its fit. It runs PRBS7 (5 periods) and PRBS15 (2 periods) at
+10 Gb/s from an 800 mVppd source with 20 ps edges, the model's noise added from seed 20, the first
+period left out. It also writes the one-sided output spectrum of the second PRBS15 period
+(``build/model_records_CORNER/prbs15_spectrum.csv``) and runs a 1 GHz tone sized to 600 mVppd out.
+The figures below are from ``make model-eyes`` at tt on commit 313789d, and all come from the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - record
+     - figure
+   * - PRBS7 eye
+     - 634.2 mV in 643.3 mVppd (98.58%)
+   * - PRBS15 eye
+     - 631.4 mV in 644.6 mVppd (97.95%)
+   * - output spectrum at 1 GHz
+     - -77.1 dBm/Hz (into 1 ohm)
+   * - spectrum at 5, 7.5 and 20 GHz, against 1 GHz
+     - -5.3, -13.8 and -66.2 dB
+   * - spectrum from 25 to 40 GHz
+     - -143.7 dBm/Hz, the noise floor
+   * - HD3 of a 1 GHz tone at 596 mVppd out
+     - -53.4 dBc
+
+``make touchstone`` runs the model bench at the five corners and collects
+``build/touchstone/alnis_CORNER.s2p``, written with scikit-rf in real and imaginary form with a
+100 ohm differential reference at both ports. S21 is twice the model's small-signal output over
+the source EMF, S11 comes from the fitted input impedance and S22 from the fitted output
+impedance. S12 is zero because the model is unilateral. The figures below are read back from those
+files by ``python3 -m alnis.records touchstone`` (commit 313789d), and all come from the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - S21 at 100 kHz
+     - -3 dB bandwidth
+     - attenuation at 20 GHz
+     - return loss to 7.5 GHz
+   * - tt
+     - 3.86 dB
+     - 7.70 GHz
+     - 22.8 dB
+     - 15.79 dB
+   * - slow_hot
+     - 5.17 dB
+     - 6.89 GHz
+     - 26.8 dB
+     - 14.34 dB
+   * - slow_cold
+     - 3.11 dB
+     - 7.46 GHz
+     - 25.8 dB
+     - 15.58 dB
+   * - fast_cold
+     - 2.66 dB
+     - 8.31 GHz
+     - 19.0 dB
+     - 15.33 dB
+   * - fast_hot
+     - 4.48 dB
+     - 7.89 GHz
+     - 20.2 dB
+     - 15.92 dB
+
+What the model leaves out
+-------------------------
+
+* The input buffer and pre-driver are linear in the model. Their compression is about as large
+  as the output driver's, so the model's HD3 (-53.4 dBc at typical) reads about 6 dB better than
+  the transistor hd3 bench (-47.3 dBc, hd3 row of the README's results table), and its swing at 800 mVppd is about
+  1% larger than on the transistors.
+* The pre-driver is taken as an ideal Norton source into the ladder, so the ladder's voltage does
+  not act back on its input through the collector-base capacitance.
+* The output driver's compression is static, and its DC sweep includes the self-heating that the
+  AC sweep shows as the doublet.
+* Common mode, supply and reference noise, mismatch and offset are not modelled, and S12 is zero.
+* The noise is stationary and Gaussian, from ``.noise`` at the bias point, so it does not follow the
+  signal.
