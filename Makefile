@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all build layout test signoff pytest pending sim eye plots levels crossings offset-split clean
+.PHONY: all build layout test signoff pytest pending sim eye plots levels crossings offset-split datasheet clean
 
 all: build
 
@@ -91,6 +91,21 @@ crossings: build
 # offset sigma with one block's mismatch at a time, recorded in doc/offset_split.rst
 offset-split: build
 	$(PYTHON) tools/offset_split.py -j $(or $(JOBS),4)
+
+# datasheet curves at typical, one signoff sim run each, and the layout sizes, into doc/datasheet.rst;
+# the electrical table is written from a whole signoff run: make datasheet RUN=FOLDER RUN_NAME="words"
+RUN ?= build/signoff/alnis
+HD3_SWINGS ?= 0.2,0.4,0.6,0.8,1.0
+datasheet: build
+	for bench in ac step prbs noise rl; do \
+	  signoff sim signoff/alnis.toml $$bench --corner tt --out build/datasheet_$$bench || exit 1; \
+	done
+	signoff sim -j 2 signoff/datasheet/alnis_datasheet.toml hd3_swing --corner tt --at vout=$(HD3_SWINGS) \
+	  --out build/datasheet_hd3_swing
+	$(PYTHON) tools/datasheet.py curves --run $(RUN)
+	$(PYTHON_EXE) tools/datasheet.py layout
+	@if [ -n "$(RUN_NAME)" ]; then $(PYTHON) tools/datasheet.py electrical $(RUN) "$(RUN_NAME)"; \
+	else echo "electrical table left as it is; set RUN and RUN_NAME to write it from a signoff run"; fi
 
 clean:
 	rm -rf build

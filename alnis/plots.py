@@ -1,8 +1,9 @@
 """Plots of the ALNIS testbenches from their ngspice raw files.
 
-Run as ``python3 -m alnis.plots KIND RAW PNG`` with KIND one of eye, ac or step. The figures that
-alnis.measure gives for the same raw file are printed as ``name = value`` lines, and the plot is
-saved as a PNG of 600 x 400 pixels.
+Run as ``python3 -m alnis.plots KIND RAW PNG`` with KIND one of eye, ac, step, gain_delay, noise
+or rl, or as ``python3 -m alnis.plots hd3_swing RAW [RAW ...] PNG`` with one hd3 raw file per
+output swing. The figures that alnis.measure gives for the same raw file, and those that the plot
+adds, are printed as ``name = value`` lines, and the plot is saved as a PNG of 600 x 400 pixels.
 """
 
 import argparse
@@ -135,35 +136,188 @@ def plot_step(time, input_signal, output, png):
     return figures
 
 
+# gain and group delay
+
+def group_delay(frequency, gain):
+    """Group delay in seconds, -d(phase)/d(omega), at each sweep point."""
+    frequency = np.asarray(frequency, dtype=float)
+    phase = np.unwrap(np.angle(gain))
+    return -np.gradient(phase, 2 * np.pi * frequency)
+
+
+def plot_gain_delay(frequency, gain, png, start=0.1e9, delay_start=0.3e9, delay_stop=20e9):
+    figures = _checked(measure.ac_figures(frequency, gain))
+    frequency = np.asarray(frequency, dtype=float)
+    gain_db = 20.0 * np.log10(np.abs(gain))
+    delay = group_delay(frequency, gain)
+
+    # delay from 1 GHz, above the self-heating doublet, to the bandwidth
+    band = (frequency >= 1e9) & (frequency <= figures["bw_ghz"] * 1e9)
+    if np.count_nonzero(band) < 2:
+        raise MeasureError("fewer than two sweep points between 1 GHz and the bandwidth")
+    figures.update(_checked({
+        "delay_1g_ps": 1e12 * float(np.interp(1e9, frequency, delay)),
+        "delay_spread_ps": 1e12 * float(np.max(delay[band]) - np.min(delay[band])),
+    }))
+
+    figure = Figure(figsize=SIZE, dpi=DPI)
+    FigureCanvasAgg(figure)
+    upper, lower = figure.subplots(2, 1, sharex=True)
+    for axes in (upper, lower):
+        axes.grid(True, linewidth=0.4, alpha=0.5)
+    # the self-heating doublet below about 100 MHz turns the phase, so the delay starts above it
+    shown = frequency >= start
+    upper.semilogx(frequency[shown] / 1e9, gain_db[shown], color="tab:blue", linewidth=1.0)
+    upper.axhline(figures["gain_db"] - 3.0, color="0.4", linewidth=0.5, linestyle="--")
+    upper.axvline(figures["bw_ghz"], color="tab:red", linewidth=0.6, linestyle="--")
+    upper.set_ylabel("gain (dB)")
+    upper.set_ylim(max(np.min(gain_db[shown]), figures["gain_db"] - 40.0) - 2.0, np.max(gain_db) + 2.0)
+    upper.set_xlim(start / 1e9, frequency[-1] / 1e9)
+    upper.set_title(
+        f"gain {figures['gain_db']:.2f} dB, bandwidth {figures['bw_ghz']:.2f} GHz, "
+        f"delay {figures['delay_1g_ps']:.1f} ps at 1 GHz",
+        fontsize=10,
+    )
+    shown = (frequency >= delay_start) & (frequency <= delay_stop)
+    lower.semilogx(frequency[shown] / 1e9, 1e12 * delay[shown], color="tab:blue", linewidth=1.0)
+    lower.axvline(figures["bw_ghz"], color="tab:red", linewidth=0.6, linestyle="--")
+    lower.set_xlabel("frequency (GHz)")
+    lower.set_ylabel("group delay (ps)")
+    _save(figure, png)
+    return figures
+
+
+# output noise density
+
+def plot_noise(frequency, density, png):
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    measure._check_sweep(frequency)
+    if np.any(density < 0):
+        raise MeasureError("the noise density is negative at some frequency")
+    figures = _checked({
+        "vn_uvrms": 1e6 * float(np.sqrt(np.trapezoid(density ** 2, frequency))),
+        "density_1g_nv": 1e9 * float(np.interp(1e9, frequency, density)),
+    })
+
+    figure, axes = _figure()
+    axes.semilogx(frequency / 1e9, 1e9 * density, color="tab:blue", linewidth=1.0)
+    axes.set_ylim(0.0, 1.1e9 * np.max(density))
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("output noise density (nV/sqrt(Hz))")
+    axes.set_title(
+        f"{figures['vn_uvrms']:.0f} uVrms from {frequency[0] / 1e6:.0f} MHz to {frequency[-1] / 1e9:.0f} GHz, "
+        f"{figures['density_1g_nv']:.2f} nV/sqrt(Hz) at 1 GHz",
+        fontsize=10,
+    )
+    _save(figure, png)
+    return figures
+
+
+# return loss
+
+def plot_rl(frequency, voltage, png, itest=1.0, fmax=7.5e9, reference=100.0, limit=10.0):
+    figures = _checked(measure.rl_figures(frequency, voltage, itest=itest, fmax=fmax, reference=reference))
+    impedance = np.asarray(voltage) / itest
+    loss = -20.0 * np.log10(np.abs((impedance - reference) / (impedance + reference)))
+
+    figure, axes = _figure()
+    axes.semilogx(np.asarray(frequency) / 1e9, loss, color="tab:blue", linewidth=1.0)
+    axes.axhline(limit, color="tab:red", linewidth=0.6, linestyle="--")
+    axes.axvline(fmax / 1e9, color="0.4", linewidth=0.5, linestyle="--")
+    axes.set_ylim(0.0, min(float(np.max(loss)), 60.0) + 5.0)
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel(f"differential return loss, {reference:g} ohm (dB)")
+    axes.set_title(f"worst {figures['rl_db']:.1f} dB up to {fmax / 1e9:g} GHz", fontsize=10)
+    _save(figure, png)
+    return figures
+
+
+# hd3 against the output swing
+
+def plot_hd3_swing(points, png, limit=-40.0, rated=600.0):
+    """points: (time, output) of one tone run per swing."""
+    results = [_checked(measure.hd3_figures(time, output)) for time, output in points]
+    results.sort(key=lambda figures: figures["vout_mvppd"])
+    swing = np.array([figures["vout_mvppd"] for figures in results])
+    hd3 = np.array([figures["hd3_dbc"] for figures in results])
+    if len(swing) < 2 or np.any(np.diff(swing) <= 0):
+        raise MeasureError("the swings are fewer than two or not all different")
+
+    figure, axes = _figure()
+    axes.plot(swing, hd3, "o-", color="tab:blue", linewidth=1.0, markersize=4)
+    axes.axhline(limit, color="tab:red", linewidth=0.6, linestyle="--")
+    axes.axvline(rated, color="0.4", linewidth=0.5, linestyle="--")
+    axes.set_xlabel("differential output swing (mVppd)")
+    axes.set_ylabel("HD3 at 1 GHz (dBc)")
+    axes.set_title(f"HD3 of a 1 GHz tone, {len(swing)} swings from {swing[0]:.0f} to {swing[-1]:.0f} mVppd",
+                   fontsize=10)
+    _save(figure, png)
+    return {f"hd3_dbc_{value:.0f}": float(level) for value, level in zip(swing, hd3)}
+
+
 # command line
 
+def _one(arguments):
+    if len(arguments.raw) != 1:
+        raise MeasureError(f"{arguments.kind} takes one raw file, {len(arguments.raw)} were given")
+    return arguments.raw[0]
+
+
 def _eye(arguments):
-    time, (outp, outn) = rawfile.read(arguments.raw, ["v(outp)", "v(outn)"], axis="time")
+    time, (outp, outn) = rawfile.read(_one(arguments), ["v(outp)", "v(outn)"], axis="time")
     return plot_eye(time, outp - outn, arguments.png, ui=arguments.ui, skip=arguments.skip)
 
 
-def _ac(arguments):
+def _gain(path):
     frequency, (inp, inn, outp, outn) = rawfile.read(
-        arguments.raw, ["v(inp)", "v(inn)", "v(outp)", "v(outn)"], axis="frequency"
+        path, ["v(inp)", "v(inn)", "v(outp)", "v(outn)"], axis="frequency"
     )
     drive = inp - inn
     if np.any(drive == 0):
         raise MeasureError("the differential input is zero at some frequency")
-    return plot_ac(frequency, (outp - outn) / drive, arguments.png)
+    return frequency, (outp - outn) / drive
+
+
+def _ac(arguments):
+    return plot_ac(*_gain(_one(arguments)), arguments.png)
+
+
+def _gain_delay(arguments):
+    return plot_gain_delay(*_gain(_one(arguments)), arguments.png)
 
 
 def _step(arguments):
-    time, (inp, inn, outp, outn) = rawfile.read(arguments.raw, ["v(inp)", "v(inn)", "v(outp)", "v(outn)"], axis="time")
+    time, (inp, inn, outp, outn) = rawfile.read(_one(arguments), ["v(inp)", "v(inn)", "v(outp)", "v(outn)"], axis="time")
     return plot_step(time, inp - inn, outp - outn, arguments.png)
 
 
-KINDS = {"eye": _eye, "ac": _ac, "step": _step}
+def _noise(arguments):
+    frequency, (density,) = rawfile.read(_one(arguments), ["onoise_spectrum"], axis="frequency")
+    return plot_noise(frequency, density, arguments.png)
+
+
+def _rl(arguments):
+    frequency, (outp, outn) = rawfile.read(_one(arguments), ["v(outp)", "v(outn)"], axis="frequency")
+    return plot_rl(frequency, outp - outn, arguments.png)
+
+
+def _hd3_swing(arguments):
+    points = []
+    for path in arguments.raw:
+        time, (outp, outn) = rawfile.read(path, ["v(outp)", "v(outn)"], axis="time")
+        points.append((time, outp - outn))
+    return plot_hd3_swing(points, arguments.png)
+
+
+KINDS = {"eye": _eye, "ac": _ac, "step": _step, "gain_delay": _gain_delay, "noise": _noise, "rl": _rl,
+         "hd3_swing": _hd3_swing}
 
 
 def _parser():
     parser = argparse.ArgumentParser(prog="python3 -m alnis.plots", description=__doc__.splitlines()[0])
     parser.add_argument("kind", choices=sorted(KINDS), help="plot to draw")
-    parser.add_argument("raw", help="ngspice raw file")
+    parser.add_argument("raw", nargs="+", help="ngspice raw file, one per swing for hd3_swing")
     parser.add_argument("png", help="PNG file to write")
     parser.add_argument("--ui", type=float, default=100e-12, help="eye unit interval, s")
     parser.add_argument("--skip", type=float, default=5e-9, help="eye start-up time left out, s")
@@ -180,7 +334,7 @@ def main(argv=None):
         print(f"alnis.plots {arguments.kind}: {error}", file=sys.stderr)
         return 1
     except MeasureError as error:
-        print(f"alnis.plots {arguments.kind}: {arguments.raw}: {error}", file=sys.stderr)
+        print(f"alnis.plots {arguments.kind}: {' '.join(arguments.raw)}: {error}", file=sys.stderr)
         return 1
 
     for name, value in figures.items():

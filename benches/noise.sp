@@ -17,6 +17,8 @@ cpadn outn 0 50f
 
 .control
 noise v(outp,outn) vsp dec 50 10meg 10g
+setplot noise1
+write noise.raw onoise_spectrum
 setplot noise2
 let vn_uvrms = onoise_total*1e6
 print vn_uvrms

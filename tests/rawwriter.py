@@ -3,15 +3,15 @@
 import numpy as np
 
 
-def write_raw(path, axis_name, axis, vectors, binary=True, title="alnis test"):
+def write_raw(path, axis_name, axis, vectors, binary=True, title="alnis test", plotname=None):
     """Write one plot. vectors maps ngspice names such as v(outp) to arrays; complex ones make an AC plot."""
     axis = np.asarray(axis, dtype=float)
     columns = [np.asarray(vector) for vector in vectors.values()]
     complex_data = any(np.iscomplexobj(column) for column in columns)
     if axis_name == "frequency":
-        plotname, axis_type = "AC Analysis", "frequency grid=3"
+        plotname, axis_type = plotname or "AC Analysis", "frequency grid=3"
     else:
-        plotname, axis_type = "Transient Analysis", "time"
+        plotname, axis_type = plotname or "Transient Analysis", "time"
 
     lines = [
         f"Title: {title}",

@@ -114,3 +114,130 @@ def test_exit_status_of_module(tmp_path):
     assert result.stdout == ""
     assert "no such file" in result.stderr
     assert "Traceback" not in result.stderr
+
+
+# datasheet curves
+
+def write_noise(path, density=10e-9):
+    frequency = np.logspace(7, 10, 151)
+    write_raw(path, "frequency", frequency, {"onoise_spectrum": density * np.ones(len(frequency))},
+              plotname="Noise Spectral Density Curves")
+
+
+def write_rl(path):
+    frequency = np.logspace(7, 10, 151)
+    impedance = 100.0 / (1 + 2j * np.pi * frequency * 100.0 * 100e-15)
+    write_raw(path, "frequency", frequency, {"v(outp)": impedance / 2, "v(outn)": -impedance / 2})
+
+
+def write_tone(path, vppd, hd3_dbc):
+    time = uneven_time(12e-9, 0.3e-12, 2.0e-12)
+    amplitude = vppd / 2.0
+    output = (amplitude * np.sin(2 * np.pi * 1e9 * time + 0.3)
+              + amplitude * 10 ** (hd3_dbc / 20.0) * np.sin(2 * np.pi * 3e9 * time + 1.1))
+    write_raw(path, "time", time, {"v(outp)": 1.7 + output / 2, "v(outn)": 1.7 - output / 2})
+
+
+def test_gain_delay_of_rc(tmp_path, run_plots, run_measure):
+    frequency = np.logspace(4, np.log10(40e9), 1201)
+    tau = 50e-12
+    gain = 0.8 / (1 + 2j * np.pi * frequency * tau)
+    ones = np.ones(len(frequency), dtype=complex)
+    raw, png = tmp_path / "ac.raw", tmp_path / "gain_delay.png"
+    write_raw(raw, "frequency", frequency,
+              {"v(inp)": 0.5 * ones, "v(inn)": -0.5 * ones, "v(outp)": 0.5 * gain, "v(outn)": -0.5 * gain})
+
+    code, figures, _, err = run_plots("gain_delay", raw, png)
+    assert code == 0, err
+    assert png_size(png) == (600, 400)
+    assert png.stat().st_size < 100_000
+
+    # group delay of one pole, tau / (1 + (omega tau)^2)
+    omega = 2 * np.pi * 1e9
+    assert figures["delay_1g_ps"] == pytest.approx(1e12 * tau / (1 + (omega * tau) ** 2), abs=0.05)
+    bandwidth = 1 / (2 * np.pi * tau)
+    spread = tau / (1 + (omega * tau) ** 2) - tau / (1 + (2 * np.pi * bandwidth * tau) ** 2)
+    assert figures["delay_spread_ps"] == pytest.approx(1e12 * spread, abs=0.1)
+
+    _, measured, _, _ = run_measure("ac", "--raw", raw)
+    assert {name: figures[name] for name in measured} == measured
+
+
+def test_noise_of_flat_density(tmp_path, run_plots):
+    raw, png = tmp_path / "noise.raw", tmp_path / "noise.png"
+    write_noise(raw, density=10e-9)
+
+    code, figures, _, err = run_plots("noise", raw, png)
+    assert code == 0, err
+    assert png_size(png) == (600, 400)
+    assert figures["vn_uvrms"] == pytest.approx(1e6 * 10e-9 * np.sqrt(10e9 - 10e6), rel=1e-4)
+    assert figures["density_1g_nv"] == pytest.approx(10.0, rel=1e-6)
+
+
+def test_rl_matches_measure(tmp_path, run_plots, run_measure):
+    raw, png = tmp_path / "rl.raw", tmp_path / "rl.png"
+    write_rl(raw)
+
+    code, figures, _, err = run_plots("rl", raw, png)
+    assert code == 0, err
+    assert png_size(png) == (600, 400)
+    _, measured, _, _ = run_measure("rl", "--raw", raw)
+    assert figures == measured
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_hd3_swing(tmp_path, run_plots, order):
+    points = [(0.2, -70.0), (0.6, -47.0), (1.0, -35.0)][::order]
+    raws = []
+    for index, (vppd, hd3_dbc) in enumerate(points):
+        raws.append(tmp_path / f"tone{index}.raw")
+        write_tone(raws[-1], vppd, hd3_dbc)
+    png = tmp_path / "hd3_swing.png"
+
+    code, figures, _, err = run_plots("hd3_swing", *raws, png)
+    assert code == 0, err
+    assert png_size(png) == (600, 400)
+    assert list(figures) == ["hd3_dbc_200", "hd3_dbc_600", "hd3_dbc_1000"]
+    assert [figures[name] for name in figures] == pytest.approx([-70.0, -47.0, -35.0], abs=0.05)
+
+
+def test_hd3_swing_needs_two_swings(tmp_path, run_plots):
+    raw, png = tmp_path / "tone.raw", tmp_path / "hd3_swing.png"
+    write_tone(raw, 0.6, -47.0)
+    code, _, out, err = run_plots("hd3_swing", raw, png)
+    assert code != 0
+    assert out == ""
+    assert "fewer than two" in err
+    assert not png.exists()
+
+
+def test_one_raw_per_plot(tmp_path, run_plots):
+    raw, png = tmp_path / "noise.raw", tmp_path / "noise.png"
+    write_noise(raw)
+    code, _, out, err = run_plots("noise", raw, raw, png)
+    assert code != 0
+    assert "takes one raw file" in err
+    assert not png.exists()
+
+
+@pytest.mark.parametrize("damage", ["missing", "cut", "wrong_sweep"])
+@pytest.mark.parametrize("kind", ["gain_delay", "noise", "rl", "hd3_swing"])
+def test_bad_raw_of_datasheet_curves(tmp_path, run_plots, kind, damage):
+    writers = {"gain_delay": write_ac, "noise": write_noise, "rl": write_rl,
+               "hd3_swing": lambda path: write_tone(path, 0.6, -47.0)}
+    raw, png = tmp_path / f"{kind}.raw", tmp_path / f"{kind}.png"
+    if damage == "cut":
+        writers[kind](raw)
+        raw.write_bytes(raw.read_bytes()[:-100])
+    elif damage == "wrong_sweep":
+        (write_step if kind != "hd3_swing" else write_ac)(raw)
+    arguments = [raw, raw] if kind == "hd3_swing" else [raw]
+
+    code, _, out, err = run_plots(kind, *arguments, png)
+
+    assert code != 0
+    assert out == ""
+    assert err.startswith(f"alnis.plots {kind}: ")
+    assert str(raw) in err
+    assert {"missing": "no such file", "cut": "truncated", "wrong_sweep": "sweep is needed"}[damage] in err
+    assert not png.exists()

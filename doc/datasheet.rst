@@ -1,0 +1,870 @@
+ALNIS datasheet
+===============
+
+ALNIS is a 10 Gb/s NRZ transmit pulse-shaping channel for an optical-link transceiver on IHP
+SG13G2. It takes a differential data signal at its 50 ohm input, shapes it with a differential
+seventh-order Bessel LC ladder whose -3 dB bandwidth is near 7.5 GHz, and drives a 100 ohm
+differential load through 50 ohm back-terminations. The channel is non-inverting from inp to outp
+and runs from a single supply of 2.375 to 2.625 V over -20 to 105 C, biased by a 200 uA reference
+current.
+
+The series inductors of each side of the ladder are one tapped coil. The coil is an ngspice model
+of coupled inductors and is not drawn, because the kit has no inductor model and extraction gives
+no inductance. Every other element is a kit device: npn13G2 transistors, rsil and rppd resistors
+and cap_cmim capacitors.
+
+Block diagram
+-------------
+
+::
+
+             50R to VCC                      tapped coil per side (model)
+  inp ──┬──[EF]──┐                     ┌─ L2 ─┬─ L4 ─┬─ L6 ─┐   k24 = k46 = 0.3, k26 = 0.16
+  inn ──┴──[EF]──┤  degenerated        │     Lc3    Lc5      │   Lc3 = M24, Lc5 = M46
+                 ├─ pair ── i ────────►C1    C3     C5      C7 ──► degenerated pair ──► outp, outn
+    alnis_inbuf     alnis_predrv       Rs    (+ 6R)          RL    50R back-termination  100R diff
+                                       └─── vtl ── R_CM ── VCC ┘   alnis_outdrv
+  iref ──► alnis_bias (mirror, helper, supply-fed fallback) ── vbn ──► every current sink
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - function
+     - current (design)
+   * - alnis_inbuf
+     - 50 ohm rsil termination to VCC and a five-device emitter follower per side
+     - 2 x 4 mA
+   * - alnis_predrv
+     - emitter-degenerated pair with split tails, the Norton source of the ladder
+     - 2 x 7.5 mA
+   * - alnis_ladder
+     - ladder capacitors C1 to C7, terminations Rs and RL, damping rsil at C5, common-mode
+       resistor R_CM and bleeder on the ladder level vtl, decoupling of vtl
+     - 7.4 mA (bleeder)
+   * - alnis_coil
+     - one tapped coil (L2, L4, L6 and their couplings) with the compensating inductances Lc3 and
+       Lc5, a model
+     - none
+   * - alnis_outdrv
+     - emitter-degenerated pair with split tails and 50 ohm back-terminations to VCC
+     - 2 x 15 mA
+   * - alnis_bias
+     - npn mirror with a base-current helper and a supply-fed fallback reference, drives vbn
+     - 0.2 mA + 0.5 mA
+
+The top cell is ``alnis`` in ``ip/alnis.sp``, with the ports inp, inn, outp, outn, iref, vcc and
+vss. It contains two coil instances, one per side, with no coupling between them, and the
+estimated wire loads between the blocks.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - DC level, tt (over the five corners)
+     - function
+   * - inp, inn
+     - input
+     - VCC
+     - data, 50 ohm to VCC per side, rated 300 to 500 mVppd differential at the pins
+   * - outp, outn
+     - output
+     - VCC - 0.77 V (0.64 to 0.96 V below VCC)
+     - data into 100 ohm differential, 637 mVppd PRBS7 swing at tt
+   * - iref
+     - input
+     - 1.80 V (1.65 to 1.90 V)
+     - 200 uA reference current into the pin
+   * - vcc
+     - supply
+     - 2.375 to 2.625 V
+     - supply
+   * - vss
+     - ground
+     - 0 V
+     - ground and substrate
+
+The levels are the figures of the levels bench from ``make levels`` (``signoff sim`` at the five
+corners, the drawn blocks extracted) on 2026-12-25, on commit d9ebfb7, as the README's ports table
+gives them. The swing is the prbs bench's swing_mvppd at tt in the run of the electrical
+characteristics. The supply current in the levels bench is 61.7 mA at tt and 60.7 to 62.7 mA over
+the corners.
+
+Absolute maximum ratings
+------------------------
+
+ALNIS has been simulated only within the conditions below, and no rating beyond them has been
+established. The IP contains no pads and no ESD protection. Both belong to the integrator, and
+the testbenches load each output with 50 fF for its pad.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - limit
+     - basis
+   * - supply voltage VCC
+     - 2.625 V
+     - highest supply simulated. The vce rows hold every npn13G2 at or below 1.5 V there.
+   * - collector-emitter voltage of any npn13G2
+     - 1.5 V
+     - the specification's limit, held at every corner by the rows vce, vce_edge5, vce_ramp200n,
+       vce_ramp1u, the vce_noiref rows and iref_absent_vce (largest 1.462 V, vce_edge5 at
+       slow_cold). The kit's model is valid up to 2.0 V and warns above 1.6 V.
+   * - differential input at the pins
+     - 500 mVppd
+     - the vce benches drive the rated maximum. A larger input has not been simulated.
+   * - temperature
+     - -20 to 105 C
+     - the temperatures of the corners. Self-heating of the npn13G2 is on in every run.
+
+Recommended operating conditions
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - min
+     - typ
+     - max
+     - unit
+   * - supply voltage VCC
+     - 2.375
+     - 2.5
+     - 2.625
+     - V
+   * - temperature
+     - -20
+     - 27
+     - 105
+     - C
+   * - reference current into iref
+     -
+     - 200
+     -
+     - uA
+   * - differential input at the pins, common mode at VCC
+     - 300
+     - 400
+     - 500
+     - mVppd
+   * - differential load between outp and outn
+     -
+     - 100
+     -
+     - ohm
+   * - capacitance of each output to ground (pad)
+     -
+     - 50
+     -
+     - fF
+
+The corners combine the kit's process corners with the ends of the supply and temperature
+ranges. slow_hot and slow_cold are ss with wcs resistors, capacitors and bipolars at 2.375 V and
+105 C or -20 C. fast_cold and fast_hot are ff with bcs devices at 2.625 V and -20 C or 105 C. tt is
+2.5 V and 27 C.
+
+Electrical characteristics
+--------------------------
+
+Every row of the specification's limits and every row of the project's own sign-off
+configuration is listed. Each figure is measured on transistors through the whole channel,
+except the sink_knee rows, whose bench is one pre-driver tail on the bias block. The testbenches
+drive the input through 50 ohm per side from a source with 20 ps (10 to 90%) edges and a common
+mode of VCC, and load the output with 100 ohm differential and 50 fF per side, unless the row says
+otherwise.
+
+.. electrical: generated by tools/datasheet.py (make datasheet RUN=... RUN_NAME=...), do not edit
+
+Figures from ``signoff run signoff/alnis.toml on commit d9ebfb7, 2026-12-25, whose figures equal those of the CI run on commit 7e51493`` (spec/values.csv of that run). The minimum and maximum are taken over the corners that the row covers, and the typical figure is that of tt. Extracted means that alnis_bias, alnis_ladder, alnis_outdrv are simulated from their extracted layouts (capacitance only) and the other blocks and the coil model from their schematics. signoff's verdict on the run was OPEN.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 6 6 6 5 9 9 9 10
+
+   * - parameter
+     - row
+     - min
+     - typ
+     - max
+     - unit
+     - limit
+     - corners
+     - netlist
+     - signoff
+   * - -3 dB bandwidth of the differential gain, input pins to 100 ohm load, transistors
+     - ``bw``
+     - 6.865
+     - 7.683
+     - 8.302
+     - GHz
+     - >= 6 and <= 9
+     - every corner
+     - extracted
+     - met
+   * - step undershoot, share of the step, worst of both edges, transistors
+     - ``undershoot``
+     - 0.5556
+     - 0.657
+     - 0.733
+     - %
+     - <= 2.5
+     - every corner
+     - extracted
+     - met
+   * - step overshoot, share of the step, worst of both edges, transistors
+     - ``overshoot``
+     - 0.03765
+     - 0.0748
+     - 1.608
+     - %
+     - <= 2.5
+     - every corner
+     - extracted
+     - met
+   * - attenuation at 20 GHz below the DC gain, transistors
+     - ``atten20``
+     - 19.07
+     - 22.9
+     - 26.99
+     - dB
+     - >= 12
+     - every corner
+     - extracted
+     - met
+   * - third harmonic of a 1 GHz tone at 600 mVppd differential output, transistors
+     - ``hd3``
+     - -49.57
+     - -47.3
+     - -44.04
+     - dBc
+     - <= -40
+     - every corner
+     - extracted
+     - met
+   * - differential output noise integrated from 10 MHz to 10 GHz, transistors, from .noise
+     - ``noise``
+     - 362
+     - 391.6
+     - 428.4
+     - uVrms
+     - <= 500
+     - every corner
+     - extracted
+     - met
+   * - differential output return loss, worst from 10 MHz to 7.5 GHz, transistors
+     - ``return_loss``
+     - 14.34
+     - 15.79
+     - 15.91
+     - dB
+     - >= 10
+     - every corner
+     - extracted
+     - met
+   * - supply power with a 10 Gb/s pattern running, reference current included, transistors
+     - ``power``
+     - 
+     - 154
+     - 
+     - mW
+     - <= 180
+     - tt only
+     - extracted
+     - met
+   * - largest collector-emitter voltage of any npn13G2, over power-up and a pattern at the rated maximum input
+     - ``vce``
+     - 1.208
+     - 1.352
+     - 1.447
+     - V
+     - <= 1.5
+     - every corner
+     - extracted
+     - met
+   * - vertical eye opening, differential, 10 Gb/s PRBS7 from an 800 mVppd differential source through 50 ohm per side, transistors
+     - ``main_tt``
+     - 
+     - 623.4
+     - 
+     - mV
+     - >= 400
+     - tt only
+     - extracted
+     - met
+   * - vertical eye opening, differential, 10 Gb/s PRBS7 from an 800 mVppd differential source through 50 ohm per side, transistors
+     - ``main``
+     - 561.8
+     - 623.4
+     - 666.4
+     - mV
+     - >= 400
+     - every corner
+     - extracted
+     - met
+   * - overshoot of the output stage's tail current after a 10% step of the reference current
+     - ``bias_stable``
+     - 1.181
+     - 3.97
+     - 5.859
+     - %
+     - <= 20
+     - every corner
+     - extracted
+     - met
+   * - differential output offset at zero input, no trim, mean +- 3 sigma of 20 fixed-seed samples (reported)
+     - ``offset``
+     - -39.13
+     - -0.7041
+     - 37.72
+     - mV
+     - reported
+     - tt, 3sigma of 20 samples
+     - extracted
+     - stretch, gates nothing
+   * - 20-80% rise time of the model against the transistors, relative error
+     - ``model_rise``
+     - 
+     - not yet run
+     - 
+     - %
+     - <= 10
+     - tt only
+     - model
+     - not yet run
+   * - step undershoot at typical, transistors (stretch)
+     - ``undershoot_tt``
+     - 
+     - 0.657
+     - 
+     - %
+     - <= 1
+     - tt only
+     - extracted
+     - stretch, gates nothing
+   * - PRBS7 vertical eye opening as a share of the swing, on the model (stretch)
+     - ``model_eye``
+     - 
+     - not yet run
+     - 
+     - %
+     - >= 85
+     - every corner
+     - model
+     - stretch, gates nothing
+   * - largest npn13G2 collector-emitter voltage with the supply on and iref absent, late or removed
+     - ``iref_absent_vce``
+     - 1.237
+     - 1.281
+     - 1.452
+     - V
+     - <= 1.5
+     - every corner
+     - extracted
+     - met
+   * - supply current on the fallback reference as a share of that with iref, so that iref alone sets the current whenever it flows
+     - ``iref_fallback``
+     - 25.93
+     - 33.98
+     - 46.26
+     - %
+     - <= 90
+     - every corner
+     - extracted
+     - met
+   * - vertical eye opening, differential, 10 Gb/s PRBS7 with 300 mVppd differential at the pins (the rated minimum), source sized from the pins' own divider at the corner, transistors
+     - ``eye_min``
+     - 426.8
+     - 467.3
+     - 490.4
+     - mV
+     - >= 400
+     - every corner
+     - extracted
+     - met
+   * - smallest collector-emitter voltage of every current sink and signal device (bias block aside) over the pattern after power-up, 500 mVppd at the pins; the limit is the largest knee_line_v of the knee bench over the corners (0.232 V at slow_hot, the sink's current 1% below its own output slope), rounded up
+     - ``headroom``
+     - 0.2874
+     - 0.5375
+     - 0.6414
+     - V
+     - >= 0.24
+     - every corner
+     - extracted
+     - met
+   * - largest npn13G2 collector-emitter voltage with 5 ps pattern edges, 500 mVppd at the pins, over a 20 ns supply ramp
+     - ``vce_edge5``
+     - 1.211
+     - 1.367
+     - 1.462
+     - V
+     - <= 1.5
+     - every corner
+     - extracted
+     - met
+   * - largest npn13G2 collector-emitter voltage over a 200 ns supply ramp, then the pattern at 500 mVppd at the pins
+     - ``vce_ramp200n``
+     - 1.191
+     - 1.319
+     - 1.41
+     - V
+     - <= 1.5
+     - every corner
+     - extracted
+     - met
+   * - largest npn13G2 collector-emitter voltage over a 1 us supply ramp, then the pattern at 500 mVppd at the pins
+     - ``vce_ramp1u``
+     - 1.188
+     - 1.315
+     - 1.406
+     - V
+     - <= 1.5
+     - every corner
+     - extracted
+     - met
+   * - largest npn13G2 collector-emitter voltage with iref absent, the pattern at 500 mVppd at the pins, over a 20 ns supply ramp
+     - ``vce_noiref``
+     - 1.247
+     - 1.27
+     - 1.423
+     - V
+     - <= 1.5
+     - every corner
+     - extracted
+     - met
+   * - as vce_noiref, with 5 ps pattern edges
+     - ``vce_noiref_edge5``
+     - 1.244
+     - 1.268
+     - 1.418
+     - V
+     - <= 1.5
+     - every corner
+     - extracted
+     - met
+   * - as vce_noiref, over a 200 ns supply ramp with the input held until the supply is up
+     - ``vce_noiref_ramp200n``
+     - 1.264
+     - 1.28
+     - 1.45
+     - V
+     - <= 1.5
+     - every corner
+     - extracted
+     - met
+   * - as vce_noiref, over a 1 us supply ramp with the input held until the supply is up
+     - ``vce_noiref_ramp1u``
+     - 1.258
+     - 1.279
+     - 1.448
+     - V
+     - <= 1.5
+     - every corner
+     - extracted
+     - met
+   * - difference of the two pattern periods that the power figure averages, which shows the window has settled
+     - ``power_settled``
+     - 
+     - 0.07678
+     - 
+     - %
+     - <= 0.5
+     - tt only
+     - extracted
+     - stretch, gates nothing
+   * - largest gain below 1 GHz less the gain at 10 kHz, the self-heating doublet (reported)
+     - ``doublet``
+     - 0.1861
+     - 0.4252
+     - 0.6507
+     - dB
+     - reported
+     - every corner
+     - extracted
+     - stretch, gates nothing
+   * - output movement from 0.3 ns to 20 ns after one held edge, share of the step, from self-heating (reported)
+     - ``thermal_tail``
+     - 1.923
+     - 3.967
+     - 6.014
+     - %
+     - reported
+     - every corner
+     - extracted
+     - stretch, gates nothing
+   * - step overshoot with 5 ps input edges (printed, gates nothing)
+     - ``overshoot_edge5``
+     - 0.0341
+     - 0.07436
+     - 1.763
+     - %
+     - <= 2.5
+     - every corner
+     - extracted
+     - stretch, gates nothing
+   * - step undershoot with 5 ps input edges (printed, gates nothing)
+     - ``undershoot_edge5``
+     - 1.051
+     - 1.273
+     - 1.435
+     - %
+     - <= 2.5
+     - every corner
+     - extracted
+     - stretch, gates nothing
+   * - collector-emitter voltage of a pre-driver tail where its current is 1% below its value at 1 V; the sink's own output slope dominates this reading (reported)
+     - ``sink_knee``
+     - 0.5584
+     - 0.683
+     - 0.7626
+     - V
+     - reported
+     - every corner
+     - extracted (alnis_bias)
+     - stretch, gates nothing
+   * - collector-emitter voltage of a pre-driver tail where its current is 1% below the straight line of its output slope from 0.6 to 1.2 V, the saturation knee (reported)
+     - ``sink_knee_line``
+     - 0.156
+     - 0.1878
+     - 0.232
+     - V
+     - reported
+     - every corner
+     - extracted (alnis_bias)
+     - stretch, gates nothing
+
+The run judged the row ``headroom`` against a limit of at least 0.23 V, and the configuration now holds it to >= 0.24 V. The table gives the run's figures with the configuration's limit.
+
+The output offset at zero input has a mean of -0.70 mV and a sigma of 12.81 mV, so its 3 sigma range is -39.13 to 37.72 mV (tt, 3sigma of 20 samples, row ``offset``).
+
+.. end of electrical
+
+The rows model_rise and model_eye compare the channel model with the transistors. The model and
+its bench are not built yet, so both rows read "not yet run", and no figure in this datasheet comes
+from the model. The stretch rows are printed and gate nothing. The offset is reported with no trim.
+
+Output offset
+-------------
+
+The offset is the differential output at zero input, from 20 fixed-seed mismatch samples of the
+kit's device mismatch at tt. Its figures are in the electrical characteristics above. ALNIS has no
+trim, so the offset reaches the load as it is. ``make offset-split`` runs the same bench with the
+mismatch of one block at a time (``doc/offset_split.rst``, on the schematic, on commit d9ebfb7). The
+output driver gives 46% of the variance, the pre-driver 30%, the input followers 23% and the ladder
+1%, and inside the output driver its pair gives about three times the sigma of its split tails. A
+receiver that cannot take about 40 mV of differential offset needs AC coupling or an offset
+correction of its own.
+
+Crossings of the corners
+------------------------
+
+The five corners move process, supply and temperature together. Six more combinations that the
+specification's ranges allow were run once, outside CI, by ``make crossings``
+(``doc/crossings.rst``: ``signoff run signoff/crossings/alnis_crossings.toml`` on 2026-12-25, on
+commit d9ebfb7, drawn blocks extracted, which ended in SIGNOFF FAIL). The table gives the worst
+figure of each row over the six crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst over the crossings
+     - result
+   * - bw
+     - 6 to 9 GHz
+     - 6.905 GHz (fx_hot), 8.133 GHz (sx_cold)
+     - met
+   * - undershoot
+     - at most 2.5%
+     - 0.7137% (sx_cold)
+     - met
+   * - overshoot
+     - at most 2.5%
+     - 1.693% (sx_cold)
+     - met
+   * - atten20
+     - at least 12 dB
+     - 19.46 dB (sx_cold)
+     - met
+   * - hd3
+     - at most -40 dBc
+     - -41.91 dBc (sx_cold)
+     - met
+   * - vce
+     - at most 1.5 V
+     - 1.45 V (slow_cold_hv)
+     - met
+   * - main
+     - at least 400 mV
+     - 443.7 mV (sx_cold)
+     - met
+   * - eye_min
+     - at least 400 mV
+     - 386.9 mV (sx_cold), 395.8 mV (sx_hot)
+     - missed at 2 of 6
+   * - headroom
+     - at least 0.24 V
+     - 0.2716 V (fx_hot)
+     - met
+   * - rl_outdrv
+     - at least 10 dB
+     - 12.57 dB (fx_hot)
+     - met
+   * - idrv
+     - 27 to 33 mA
+     - 33.06 mA (fx_hot)
+     - missed at 1 of 6
+   * - atten20_ladder
+     - at least 12 dB
+     - 18.98 dB (sx_cold)
+     - met
+
+The sx crossings pair slow transistors with fast passives, and the fx crossings fast transistors
+with slow passives. With slow transistors and fast passives the gain falls, so the eye at the
+rated minimum input of 300 mVppd at the pins misses 400 mV by up to 13 mV. An integrator who may
+see that combination should drive at least about 320 mVppd at the pins. Both misses are on the
+project's open list.
+
+Typical performance curves
+--------------------------
+
+The curves are at tt with the three drawn blocks extracted. Each caption names the run that made
+it. ``make datasheet`` runs the benches again and redraws every curve. The model's curves are not
+built yet.
+
+.. curves: generated by tools/datasheet.py (make datasheet), do not edit
+
+.. figure:: datasheet_gain_delay.png
+   :alt: Differential gain from the input pins to the 100 ohm load, and its group delay
+
+   Differential gain from the input pins to the 100 ohm load, and its group delay, at tt, with alnis_bias, alnis_ladder, alnis_outdrv extracted and the other blocks and the coil model as schematic. From ``signoff sim signoff/alnis.toml ac --corner tt --out build/datasheet_ac`` (make datasheet) on 2026-12-25, commit 3b21d23 with uncommitted changes, whose circuits equal those of the electrical characteristics' run.
+
+.. figure:: datasheet_step.png
+   :alt: Step response to a 400 mVppd step at the pins with 20 ps edges
+
+   Step response to a 400 mVppd step at the pins with 20 ps edges, at tt, with alnis_bias, alnis_ladder, alnis_outdrv extracted and the other blocks and the coil model as schematic. From ``signoff sim signoff/alnis.toml step --corner tt --out build/datasheet_step`` (make datasheet) on 2026-12-25, commit 3b21d23 with uncommitted changes, whose circuits equal those of the electrical characteristics' run.
+
+.. figure:: datasheet_eye.png
+   :alt: PRBS7 eye at 10 Gb/s from an 800 mVppd source, transistors
+
+   PRBS7 eye at 10 Gb/s from an 800 mVppd source, transistors, at tt, with alnis_bias, alnis_ladder, alnis_outdrv extracted and the other blocks and the coil model as schematic. From ``signoff sim signoff/alnis.toml prbs --corner tt --out build/datasheet_prbs`` (make datasheet) on 2026-12-25, commit 3b21d23 with uncommitted changes, whose circuits equal those of the electrical characteristics' run.
+
+.. figure:: datasheet_noise.png
+   :alt: Differential output noise density from .noise, integrated from 10 MHz to 10 GHz in the title
+
+   Differential output noise density from .noise, integrated from 10 MHz to 10 GHz in the title, at tt, with alnis_bias, alnis_ladder, alnis_outdrv extracted and the other blocks and the coil model as schematic. From ``signoff sim signoff/alnis.toml noise --corner tt --out build/datasheet_noise`` (make datasheet) on 2026-12-25, commit 3b21d23 with uncommitted changes, whose circuits equal those of the electrical characteristics' run.
+
+.. figure:: datasheet_return_loss.png
+   :alt: Differential output return loss against 100 ohm, input idle, load removed and pads kept
+
+   Differential output return loss against 100 ohm, input idle, load removed and pads kept, at tt, with alnis_bias, alnis_ladder, alnis_outdrv extracted and the other blocks and the coil model as schematic. From ``signoff sim signoff/alnis.toml rl --corner tt --out build/datasheet_rl`` (make datasheet) on 2026-12-25, commit 3b21d23 with uncommitted changes, whose circuits equal those of the electrical characteristics' run.
+
+.. figure:: datasheet_hd3_swing.png
+   :alt: HD3 of a 1 GHz tone against the differential output swing, one hd3 run per swing
+
+   HD3 of a 1 GHz tone against the differential output swing, one hd3 run per swing, at tt, with alnis_bias, alnis_ladder, alnis_outdrv extracted and the other blocks and the coil model as schematic. From ``signoff sim signoff/datasheet/alnis_datasheet.toml hd3_swing --corner tt --at vout=0.2,0.4,0.6,0.8,1 --out build/datasheet_hd3_swing`` (make datasheet) on 2026-12-25, commit 3b21d23 with uncommitted changes, whose circuits equal those of the electrical characteristics' run.
+
+.. end of curves
+
+The noise curve is the ``.noise`` analysis of the noise bench, whose raw file
+``noise.raw`` holds the spectrum. The HD3 curve repeats the hd3 bench with the target output swing
+as a parameter (``benches/hd3_swing.sp``, from ``signoff/datasheet/alnis_datasheet.toml``, which
+includes the sign-off configuration and is not run by CI), so its point at 600 mVppd repeats the
+hd3 row's measurement at tt. ngspice's devices are silent in transient, so the noise figures come from
+``.noise`` alone.
+
+Coil model
+----------
+
+Each side of the ladder has one tapped coil, ``alnis_coil`` in ``ip/alnis_coil.sp``, with the ports
+n1, t3, t5 and n7. It is one winding of three sections L2, L4 and L6 with the couplings
+k24 = k46 = 0.3 between adjacent sections and k26 = 0.16 between the outer ones. All three
+mutuals are positive, because the winding has one sense. Every inductance carries a series
+resistance for Q = 10 at 7.5 GHz and 27 C, with a TC of 3.5e-3/K.
+
+The T-equivalent of the tapped coil has the series arms L2 + M24 + M26, L4 + M24 + M46 and
+L6 + M46 + M26, and a negative inductance of -(M24 + M26) and -(M46 + M26) in the branches towards
+the taps. A negative inductance in series with a shunt capacitor C puts real-axis zeros at
+s = ±1/sqrt(M·C) into the ladder, which show as undershoot. The compensating inductances
+Lc3 = M24 and Lc5 = M46 are placed in series from the taps towards C3 and C5 and cancel the
+adjacent mutuals. M26 is left uncompensated.
+
+``tools/ladder_values.py --scale 1.14`` solves for the self inductances that make the three arms
+equal the inductors of the equally terminated seventh-order Bessel ladder for 7.5 GHz and 50 ohm,
+scaled up in frequency by 1.14, and prints the following. The scale was 1.2 in the first cut and
+was lowered by 5% once the bandwidth was taken against the gain at 10 kHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - element
+     - value
+     - series loss at 27 C
+   * - L2, arm 0.3035 nH
+     - 0.1670 nH
+     - 0.787 ohm
+   * - L4, arm 0.6535 nH
+     - 0.4048 nH
+     - 1.908 ohm
+   * - L6, arm 1.0289 nH
+     - 0.7998 nH
+     - 3.769 ohm
+   * - M24 and Lc3
+     - 0.0780 nH
+     - 0.368 ohm (Lc3)
+   * - M46 and Lc5
+     - 0.1707 nH
+     - 0.804 ohm (Lc5)
+   * - M26
+     - 0.0585 nH
+     - none
+   * - C1, C3, C5, C7
+     - 41.2, 195.6, 323.7, 843.9 fF
+     -
+
+C1 and C7 include the capacitances of the pre-driver's collectors (18 fF) and of the output
+driver's input (105 fF), and alnis_ladder draws them smaller by these amounts and by its own
+wire-load estimate. An rsil of about 6 ohm in series with C5 damps the ladder. In the design analysis of the
+ideal ladder, leaving out Lc3 and Lc5 raises the undershoot to about 5.4%, but with 20 ps input
+edges the step's undershoot stays near 2%, so the undershoot row alone would not reveal a missing
+compensation.
+The coil model holds no capacitance between turns and no coupling to the substrate.
+
+Layout
+------
+
+The output driver, the bias block and the ladder's passives are drawn with the kit's fixed
+npn13G2 cell and its rsil, rppd, rhigh and cap_cmim PCells, by one KLayout script each in
+``layout/`` (``make layout`` writes ``build/gds/CELL.gds``). Each block has a ring of substrate
+ties on vss. In its own configuration of kind analog (``signoff/alnis_outdrv.toml``,
+``signoff/alnis_bias.toml``, ``signoff/alnis_ladder.toml``) each block passes the kit's DRC deck
+with no error and matches its schematic in LVS, and its extracted netlist holds the block's own
+row, in the runs of 2026-12-25 that the README's layout section names. The coils, the input buffer and the pre-driver are not drawn.
+
+.. layout: generated by tools/datasheet.py (make datasheet), do not edit
+
+Read from build/gds/CELL.gds with KLayout's database module (commit 3b21d23 with uncommitted changes), the bounding box of each top cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - width (um)
+     - height (um)
+     - area (um2)
+     - placed instances
+   * - alnis_outdrv
+     - 141.40
+     - 139.46
+     - 19720
+     - 68
+   * - alnis_bias
+     - 72.72
+     - 138.57
+     - 10077
+     - 58
+   * - alnis_ladder
+     - 99.60
+     - 176.15
+     - 17545
+     - 16
+
+.. end of layout
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - matching
+   * - alnis_outdrv
+     - pair as a cross-coupled quad, tails in checkerboard rows above and below, degeneration on
+       the centre line, back-terminations mirrored
+   * - alnis_bias
+     - helper, reference diode, reference, fallback device and fallback helper in one row with the
+       reference in the middle
+   * - alnis_ladder
+     - the N side is the P side mirrored about the centre line, with vtl, R_CM and the decoupling
+       capacitor on that line
+
+.. figure:: alnis_outdrv_layout.png
+   :alt: alnis_outdrv layout
+
+   alnis_outdrv, from ``make layout``.
+
+.. figure:: alnis_bias_layout.png
+   :alt: alnis_bias layout
+
+   alnis_bias, from ``make layout``.
+
+.. figure:: alnis_ladder_layout.png
+   :alt: alnis_ladder layout
+
+   alnis_ladder, from ``make layout``.
+
+Application information
+-----------------------
+
+Input drive and termination
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each input pin is terminated by 50 ohm of rsil to VCC, so the pins sit at VCC and the source must
+have its common mode at VCC. The testbenches couple the source DC. AC coupling has not been
+simulated, and its capacitor would have to pass the longest run of the data, with the thermal
+tail below in mind. The rsil termination moves with the kit's corners and temperature, so the
+share of a 50 ohm source that reaches the pins is 0.43 (fast_cold) to 0.59 (slow_hot), the divider
+that the prbs_min bench prints in the electrical characteristics' run. That is a termination of
+about 38 to 71 ohm, and an 800 mVppd source gives 345 to 471 mVppd at the pins. The rating of 300 to 500 mVppd applies at the pins, so by the same
+divider a 50 ohm source of about 700 to 840 mVppd keeps the pins inside it at every corner. Above
+500 mVppd at the pins the Vce of the stages has not been checked.
+
+Output load
+~~~~~~~~~~~
+
+The outputs are DC levels near VCC - 0.77 V with 50 ohm back-terminations to VCC, and are
+characterised into a floating 100 ohm differential resistor with 50 fF per side. A load that
+terminates each side to a common-mode voltage changes the DC current of the back-terminations and
+has not been simulated. The differential output return loss is met up to 7.5 GHz with the load
+removed. The gain from the pins to the load is 3.78 dB at tt (ac bench), and the PRBS7 swing is
+637 mVppd at tt from an 800 mVppd source.
+
+Supply and decoupling
+~~~~~~~~~~~~~~~~~~~~~
+
+ALNIS draws about 62 mA from VCC (154 mW at tt with the pattern running, row power). Every stage
+is a differential pair on constant-current tails, so the supply current moves little with the
+data. The IP decouples only its internal ladder level vtl. It has no VCC decoupling of its own, and
+every bench feeds VCC from an ideal source, so the integrator must place the VCC decoupling and keep
+the supply's impedance low up to the ladder's bandwidth. Supply ramps of 20 ns, 200 ns and 1 us
+were simulated with and without iref, and no npn13G2 exceeds 1.5 V in any of them (rows vce,
+vce_ramp200n, vce_ramp1u and the vce_noiref rows).
+
+Reference current
+~~~~~~~~~~~~~~~~~
+
+The reference is 200 uA sunk into the iref pin from a current source on VCC. The pin sits at 1.80 V
+at tt and 1.65 to 1.90 V over the corners, so the source must keep its current with 0.48 V
+across it (VCC less the pin at slow_cold, in the levels run named under Pins). The bias mirror sets every tail from this current. A 10% step of iref
+moves the output tails with an overshoot of at most 5.9% (row bias_stable).
+
+If iref is absent, late or removed, a fallback reference in alnis_bias, fed from VCC through
+rsil, holds every stage at 26 to 46% of its normal current (row iref_fallback), and no npn13G2
+exceeds 1.5 V (rows iref_absent_vce and vce_noiref). Once iref flows, the fallback turns itself off
+and iref alone sets the current. ``benches/iref_absent.sp`` brings the supply up in 20 ns with iref
+absent, turns iref on from 80 to 85 ns and removes it from 125 to 130 ns. The channel's
+transmission figures are characterised with iref present only. On the fallback the output is
+not specified.
+
+Self-heating and long runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The gain of the channel rises by about 0.4 dB between a few MHz and a few hundred MHz, and a held
+step creeps by about 4% of its height over 20 ns (rows doublet and thermal_tail). Both come from
+the self-heating of the npn13G2 (``doc/thermal_tail.rst``). The PRBS7 eye, with runs of at most
+seven bits, is not closed by it. Data with long runs sees a pattern-dependent error of up to about
+4% of the swing.
