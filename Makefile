@@ -103,6 +103,7 @@ datasheet: build
 	signoff sim -j 2 signoff/datasheet/alnis_datasheet.toml hd3_swing --corner tt --at vout=$(HD3_SWINGS) \
 	  --out build/datasheet_hd3_swing
 	$(PYTHON) tools/datasheet.py curves --run $(RUN)
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set (the python with the klayout module)" >&2; exit 1; }
 	$(PYTHON_EXE) tools/datasheet.py layout
 	@if [ -n "$(RUN_NAME)" ]; then $(PYTHON) tools/datasheet.py electrical $(RUN) "$(RUN_NAME)"; \
 	else echo "electrical table left as it is; set RUN and RUN_NAME to write it from a signoff run"; fi

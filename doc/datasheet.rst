@@ -627,9 +627,11 @@ figure of each row over the six crossings.
 
 The sx crossings pair slow transistors with fast passives, and the fx crossings fast transistors
 with slow passives. With slow transistors and fast passives the gain falls, so the eye at the
-rated minimum input of 300 mVppd at the pins misses 400 mV by up to 13 mV. An integrator who may
-see that combination should drive at least about 320 mVppd at the pins. Both misses are on the
-project's open list.
+rated minimum input of 300 mVppd at the pins misses 400 mV by up to 13 mV, and the rated minimum
+input is not covered there. No run at a larger input has been made at these crossings. At fx_hot
+the output driver's current from the bias block (row idrv of the bias block's configuration, 30 mA
+within 10%) reads 33.06 mA. rl_outdrv and atten20_ladder are the rows of the output driver's and
+the ladder's own configurations. Both misses are on the project's open list.
 
 Typical performance curves
 --------------------------
@@ -643,32 +645,32 @@ built yet.
 .. figure:: datasheet_gain_delay.png
    :alt: Differential gain from the input pins to the 100 ohm load, and its group delay
 
-   Differential gain from the input pins to the 100 ohm load, and its group delay, at tt, with alnis_bias, alnis_ladder, alnis_outdrv extracted and the other blocks and the coil model as schematic. From ``signoff sim signoff/alnis.toml ac --corner tt --out build/datasheet_ac`` (make datasheet) on 2026-12-25, commit 3b21d23 with uncommitted changes, whose circuits equal those of the electrical characteristics' run.
+   Differential gain from the input pins to the 100 ohm load, and its group delay, at tt, with alnis_bias, alnis_ladder, alnis_outdrv extracted and the other blocks and the coil model as schematic. From ``signoff sim signoff/alnis.toml ac --corner tt --out build/datasheet_ac`` (make datasheet) on 2026-12-25, commit 85d9730, whose circuits equal those of the electrical characteristics' run.
 
 .. figure:: datasheet_step.png
    :alt: Step response to a 400 mVppd step at the pins with 20 ps edges
 
-   Step response to a 400 mVppd step at the pins with 20 ps edges, at tt, with alnis_bias, alnis_ladder, alnis_outdrv extracted and the other blocks and the coil model as schematic. From ``signoff sim signoff/alnis.toml step --corner tt --out build/datasheet_step`` (make datasheet) on 2026-12-25, commit 3b21d23 with uncommitted changes, whose circuits equal those of the electrical characteristics' run.
+   Step response to a 400 mVppd step at the pins with 20 ps edges, at tt, with alnis_bias, alnis_ladder, alnis_outdrv extracted and the other blocks and the coil model as schematic. From ``signoff sim signoff/alnis.toml step --corner tt --out build/datasheet_step`` (make datasheet) on 2026-12-25, commit 85d9730, whose circuits equal those of the electrical characteristics' run.
 
 .. figure:: datasheet_eye.png
-   :alt: PRBS7 eye at 10 Gb/s from an 800 mVppd source, transistors
+   :alt: PRBS7 eye at 10 Gb/s from an 800 mVppd source
 
-   PRBS7 eye at 10 Gb/s from an 800 mVppd source, transistors, at tt, with alnis_bias, alnis_ladder, alnis_outdrv extracted and the other blocks and the coil model as schematic. From ``signoff sim signoff/alnis.toml prbs --corner tt --out build/datasheet_prbs`` (make datasheet) on 2026-12-25, commit 3b21d23 with uncommitted changes, whose circuits equal those of the electrical characteristics' run.
+   PRBS7 eye at 10 Gb/s from an 800 mVppd source, at tt, with alnis_bias, alnis_ladder, alnis_outdrv extracted and the other blocks and the coil model as schematic. From ``signoff sim signoff/alnis.toml prbs --corner tt --out build/datasheet_prbs`` (make datasheet) on 2026-12-25, commit 85d9730, whose circuits equal those of the electrical characteristics' run.
 
 .. figure:: datasheet_noise.png
    :alt: Differential output noise density from .noise, integrated from 10 MHz to 10 GHz in the title
 
-   Differential output noise density from .noise, integrated from 10 MHz to 10 GHz in the title, at tt, with alnis_bias, alnis_ladder, alnis_outdrv extracted and the other blocks and the coil model as schematic. From ``signoff sim signoff/alnis.toml noise --corner tt --out build/datasheet_noise`` (make datasheet) on 2026-12-25, commit 3b21d23 with uncommitted changes, whose circuits equal those of the electrical characteristics' run.
+   Differential output noise density from .noise, integrated from 10 MHz to 10 GHz in the title, at tt, with alnis_bias, alnis_ladder, alnis_outdrv extracted and the other blocks and the coil model as schematic. From ``signoff sim signoff/alnis.toml noise --corner tt --out build/datasheet_noise`` (make datasheet) on 2026-12-25, commit 85d9730, whose circuits equal those of the electrical characteristics' run.
 
 .. figure:: datasheet_return_loss.png
    :alt: Differential output return loss against 100 ohm, input idle, load removed and pads kept
 
-   Differential output return loss against 100 ohm, input idle, load removed and pads kept, at tt, with alnis_bias, alnis_ladder, alnis_outdrv extracted and the other blocks and the coil model as schematic. From ``signoff sim signoff/alnis.toml rl --corner tt --out build/datasheet_rl`` (make datasheet) on 2026-12-25, commit 3b21d23 with uncommitted changes, whose circuits equal those of the electrical characteristics' run.
+   Differential output return loss against 100 ohm, input idle, load removed and pads kept, at tt, with alnis_bias, alnis_ladder, alnis_outdrv extracted and the other blocks and the coil model as schematic. From ``signoff sim signoff/alnis.toml rl --corner tt --out build/datasheet_rl`` (make datasheet) on 2026-12-25, commit 85d9730, whose circuits equal those of the electrical characteristics' run.
 
 .. figure:: datasheet_hd3_swing.png
    :alt: HD3 of a 1 GHz tone against the differential output swing, one hd3 run per swing
 
-   HD3 of a 1 GHz tone against the differential output swing, one hd3 run per swing, at tt, with alnis_bias, alnis_ladder, alnis_outdrv extracted and the other blocks and the coil model as schematic. From ``signoff sim signoff/datasheet/alnis_datasheet.toml hd3_swing --corner tt --at vout=0.2,0.4,0.6,0.8,1 --out build/datasheet_hd3_swing`` (make datasheet) on 2026-12-25, commit 3b21d23 with uncommitted changes, whose circuits equal those of the electrical characteristics' run.
+   HD3 of a 1 GHz tone against the differential output swing, one hd3 run per swing, at tt, with alnis_bias, alnis_ladder, alnis_outdrv extracted and the other blocks and the coil model as schematic. From ``signoff sim signoff/datasheet/alnis_datasheet.toml hd3_swing --corner tt --at vout=0.2,0.4,0.6,0.8,1 --out build/datasheet_hd3_swing`` (make datasheet) on 2026-12-25, commit 85d9730, whose circuits equal those of the electrical characteristics' run.
 
 .. end of curves
 
@@ -688,12 +690,14 @@ k24 = k46 = 0.3 between adjacent sections and k26 = 0.16 between the outer ones.
 mutuals are positive, because the winding has one sense. Every inductance carries a series
 resistance for Q = 10 at 7.5 GHz and 27 C, with a TC of 3.5e-3/K.
 
-The T-equivalent of the tapped coil has the series arms L2 + M24 + M26, L4 + M24 + M46 and
-L6 + M46 + M26, and a negative inductance of -(M24 + M26) and -(M46 + M26) in the branches towards
-the taps. A negative inductance in series with a shunt capacitor C puts real-axis zeros at
-s = ±1/sqrt(M·C) into the ladder, which show as undershoot. The compensating inductances
-Lc3 = M24 and Lc5 = M46 are placed in series from the taps towards C3 and C5 and cancel the
-adjacent mutuals. M26 is left uncompensated.
+With the adjacent couplings alone, the tapped coil is exactly a T ladder with the series arms
+L2 + M24, L4 + M24 + M46 and L6 + M46, and a negative inductance of -M24 and -M46 in the branches
+towards the taps. A negative inductance -M in series with a shunt capacitor C puts real-axis zeros
+at s = ±1/sqrt(M·C) into the ladder, which show as undershoot. The compensating inductances
+Lc3 = M24 and Lc5 = M46 are placed in series from the taps towards C3 and C5 and cancel these
+branches. The alternate coupling M26 adds to both outer arms and puts a further -M26 into each tap
+branch, and it also couples the current of one tap into the other tap's loop, which no T ladder
+holds. The design takes M26 into the outer arms and leaves it uncompensated.
 
 ``tools/ladder_values.py --scale 1.14`` solves for the self inductances that make the three arms
 equal the inductors of the equally terminated seventh-order Bessel ladder for 7.5 GHz and 50 ohm,
@@ -749,7 +753,7 @@ row, in the runs of 2026-12-25 that the README's layout section names. The coils
 
 .. layout: generated by tools/datasheet.py (make datasheet), do not edit
 
-Read from build/gds/CELL.gds with KLayout's database module (commit 3b21d23 with uncommitted changes), the bounding box of each top cell.
+Bounding box of each top cell, read with KLayout's database module from build/gds/CELL.gds as make layout writes it from layout/CELL.py (commit 85d9730).
 
 .. list-table::
    :header-rows: 1
@@ -758,7 +762,7 @@ Read from build/gds/CELL.gds with KLayout's database module (commit 3b21d23 with
      - width (um)
      - height (um)
      - area (um2)
-     - placed instances
+     - instances in the top cell
    * - alnis_outdrv
      - 141.40
      - 139.46

@@ -1,6 +1,8 @@
+import shutil
 import struct
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -241,3 +243,23 @@ def test_bad_raw_of_datasheet_curves(tmp_path, run_plots, kind, damage):
     assert str(raw) in err
     assert {"missing": "no such file", "cut": "truncated", "wrong_sweep": "sweep is needed"}[damage] in err
     assert not png.exists()
+
+
+def test_noise_of_ngspice_rc(tmp_path, run_plots):
+    # thermal noise of 100 ohm filtered by 1 pF, written by ngspice at its default 27 C
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    shutil.copy(Path(__file__).parent / "cases" / "rc_noise.sp", tmp_path)
+    result = subprocess.run(["ngspice", "-b", "rc_noise.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    code, figures, _, err = run_plots("noise", tmp_path / "rc_noise.raw", tmp_path / "noise.png")
+    assert code == 0, err
+
+    resistance, capacitance, kelvin = 100.0, 1e-12, 300.15
+    white = 4 * 1.380649e-23 * kelvin * resistance
+    tau = resistance * capacitance
+    density = np.sqrt(white / (1 + (2 * np.pi * 1e9 * tau) ** 2))
+    power = white / (2 * np.pi * tau) * (np.arctan(2 * np.pi * 10e9 * tau) - np.arctan(2 * np.pi * 10e6 * tau))
+    assert figures["density_1g_nv"] == pytest.approx(1e9 * density, rel=1e-3)
+    assert figures["vn_uvrms"] == pytest.approx(1e6 * np.sqrt(power), rel=2e-3)

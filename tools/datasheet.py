@@ -19,7 +19,7 @@ DOC = "doc/datasheet.rst"
 LAYOUT_CELLS = ["alnis_outdrv", "alnis_bias", "alnis_ladder"]
 SECTIONS = ("electrical", "curves", "layout")
 
-# the runs of make datasheet; the commands are those of its recipe
+# runs of make datasheet, named as its recipe starts them
 CURVES = [
     ("gain_delay", "ac", "signoff/alnis.toml", "datasheet_gain_delay.png",
      "Differential gain from the input pins to the 100 ohm load, and its group delay"),
