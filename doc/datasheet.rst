@@ -645,32 +645,32 @@ built yet.
 .. figure:: datasheet_gain_delay.png
    :alt: Differential gain from the input pins to the 100 ohm load, and its group delay
 
-   Differential gain from the input pins to the 100 ohm load, and its group delay, at tt, with alnis_bias, alnis_ladder, alnis_outdrv extracted and the other blocks and the coil model as schematic. From ``signoff sim signoff/alnis.toml ac --corner tt --out build/datasheet_ac`` (make datasheet) on 2026-12-25, commit 85d9730, whose circuits equal those of the electrical characteristics' run.
+   Differential gain from the input pins to the 100 ohm load, and its group delay, at tt, with alnis_bias, alnis_ladder, alnis_outdrv extracted and the other blocks and the coil model as schematic. From ``signoff sim signoff/alnis.toml ac --corner tt --out build/datasheet_ac`` (make datasheet) on 2026-12-25, commit 2a09d54, whose circuits equal those of the electrical characteristics' run.
 
 .. figure:: datasheet_step.png
    :alt: Step response to a 400 mVppd step at the pins with 20 ps edges
 
-   Step response to a 400 mVppd step at the pins with 20 ps edges, at tt, with alnis_bias, alnis_ladder, alnis_outdrv extracted and the other blocks and the coil model as schematic. From ``signoff sim signoff/alnis.toml step --corner tt --out build/datasheet_step`` (make datasheet) on 2026-12-25, commit 85d9730, whose circuits equal those of the electrical characteristics' run.
+   Step response to a 400 mVppd step at the pins with 20 ps edges, at tt, with alnis_bias, alnis_ladder, alnis_outdrv extracted and the other blocks and the coil model as schematic. From ``signoff sim signoff/alnis.toml step --corner tt --out build/datasheet_step`` (make datasheet) on 2026-12-25, commit 2a09d54, whose circuits equal those of the electrical characteristics' run.
 
 .. figure:: datasheet_eye.png
    :alt: PRBS7 eye at 10 Gb/s from an 800 mVppd source
 
-   PRBS7 eye at 10 Gb/s from an 800 mVppd source, at tt, with alnis_bias, alnis_ladder, alnis_outdrv extracted and the other blocks and the coil model as schematic. From ``signoff sim signoff/alnis.toml prbs --corner tt --out build/datasheet_prbs`` (make datasheet) on 2026-12-25, commit 85d9730, whose circuits equal those of the electrical characteristics' run.
+   PRBS7 eye at 10 Gb/s from an 800 mVppd source, at tt, with alnis_bias, alnis_ladder, alnis_outdrv extracted and the other blocks and the coil model as schematic. From ``signoff sim signoff/alnis.toml prbs --corner tt --out build/datasheet_prbs`` (make datasheet) on 2026-12-25, commit 2a09d54, whose circuits equal those of the electrical characteristics' run.
 
 .. figure:: datasheet_noise.png
    :alt: Differential output noise density from .noise, integrated from 10 MHz to 10 GHz in the title
 
-   Differential output noise density from .noise, integrated from 10 MHz to 10 GHz in the title, at tt, with alnis_bias, alnis_ladder, alnis_outdrv extracted and the other blocks and the coil model as schematic. From ``signoff sim signoff/alnis.toml noise --corner tt --out build/datasheet_noise`` (make datasheet) on 2026-12-25, commit 85d9730, whose circuits equal those of the electrical characteristics' run.
+   Differential output noise density from .noise, integrated from 10 MHz to 10 GHz in the title, at tt, with alnis_bias, alnis_ladder, alnis_outdrv extracted and the other blocks and the coil model as schematic. From ``signoff sim signoff/alnis.toml noise --corner tt --out build/datasheet_noise`` (make datasheet) on 2026-12-25, commit 2a09d54, whose circuits equal those of the electrical characteristics' run.
 
 .. figure:: datasheet_return_loss.png
    :alt: Differential output return loss against 100 ohm, input idle, load removed and pads kept
 
-   Differential output return loss against 100 ohm, input idle, load removed and pads kept, at tt, with alnis_bias, alnis_ladder, alnis_outdrv extracted and the other blocks and the coil model as schematic. From ``signoff sim signoff/alnis.toml rl --corner tt --out build/datasheet_rl`` (make datasheet) on 2026-12-25, commit 85d9730, whose circuits equal those of the electrical characteristics' run.
+   Differential output return loss against 100 ohm, input idle, load removed and pads kept, at tt, with alnis_bias, alnis_ladder, alnis_outdrv extracted and the other blocks and the coil model as schematic. From ``signoff sim signoff/alnis.toml rl --corner tt --out build/datasheet_rl`` (make datasheet) on 2026-12-25, commit 2a09d54, whose circuits equal those of the electrical characteristics' run.
 
 .. figure:: datasheet_hd3_swing.png
    :alt: HD3 of a 1 GHz tone against the differential output swing, one hd3 run per swing
 
-   HD3 of a 1 GHz tone against the differential output swing, one hd3 run per swing, at tt, with alnis_bias, alnis_ladder, alnis_outdrv extracted and the other blocks and the coil model as schematic. From ``signoff sim signoff/datasheet/alnis_datasheet.toml hd3_swing --corner tt --at vout=0.2,0.4,0.6,0.8,1 --out build/datasheet_hd3_swing`` (make datasheet) on 2026-12-25, commit 85d9730, whose circuits equal those of the electrical characteristics' run.
+   HD3 of a 1 GHz tone against the differential output swing, one hd3 run per swing, at tt, with alnis_bias, alnis_ladder, alnis_outdrv extracted and the other blocks and the coil model as schematic. From ``signoff sim signoff/datasheet/alnis_datasheet.toml hd3_swing --corner tt --at vout=0.2,0.4,0.6,0.8,1 --out build/datasheet_hd3_swing`` (make datasheet) on 2026-12-25, commit 2a09d54, whose circuits equal those of the electrical characteristics' run.
 
 .. end of curves
 
@@ -735,11 +735,8 @@ was lowered by 5% once the bandwidth was taken against the gain at 10 kHz.
 
 C1 and C7 include the capacitances of the pre-driver's collectors (18 fF) and of the output
 driver's input (105 fF), and alnis_ladder draws them smaller by these amounts and by its own
-wire-load estimate. An rsil of about 6 ohm in series with C5 damps the ladder. In the design
-analysis of the ideal ladder, leaving out Lc3 and Lc5 raises the undershoot to about 5.4%, but with
-20 ps input edges the step's undershoot stays near 2%, so the undershoot row alone would not reveal
-a missing compensation. The coil model holds no capacitance between turns and no coupling to the
-substrate.
+wire-load estimate. An rsil of about 6 ohm in series with C5 damps the ladder. The coil model holds
+no capacitance between turns and no coupling to the substrate.
 
 Layout
 ------
@@ -755,7 +752,7 @@ and the pre-driver are not drawn.
 
 .. layout: generated by tools/datasheet.py (make datasheet), do not edit
 
-Bounding box of each top cell, read with KLayout's database module from build/gds/CELL.gds as make layout writes it from layout/CELL.py (commit 85d9730).
+Bounding box of each top cell, read with KLayout's database module from build/gds/CELL.gds as make layout writes it from layout/CELL.py (commit 2a09d54).
 
 .. list-table::
    :header-rows: 1
