@@ -92,8 +92,7 @@ crossings: build
 offset-split: build
 	$(PYTHON) tools/offset_split.py -j $(or $(JOBS),4)
 
-# datasheet curves at typical, one signoff sim run each, and the layout sizes, into doc/datasheet.rst;
-# the electrical table is written from a whole signoff run: make datasheet RUN=FOLDER RUN_NAME="words"
+# datasheet curves at typical and layout sizes, and the electrical table when RUN_NAME names the run
 RUN ?= build/signoff/alnis
 HD3_SWINGS ?= 0.2,0.4,0.6,0.8,1.0
 datasheet: build

@@ -1,16 +1,13 @@
-"""Behavioural model of the ALNIS channel, fitted from its block benches.
-
-The channel is a cascade from the differential source EMF e(t) to the differential output v(t):
+"""Behavioural model of the ALNIS channel, from the differential source EMF e(t) to the output v(t).
 
     I(s)  = G(s) E(s)                  input buffer and pre-driver, Norton current into the ladder
     X(s)  = Z(s) I(s)                  ladder transimpedance, a1 to a7, with its coupling zeros
     y     = x + c3 x^3 + c5 x^5        output driver compression, static
     V(s)  = A(s) Y(s) + N(s)           output driver gain and pole, then the output noise
 
-G, Z and A are rational functions in pole-residue form, H(s) = d + sum r_k / (s - p_k), each fitted by
-vector fitting to an AC sweep. The compression polynomial is fitted to a DC sweep of the driver and
-normalised to its own slope at zero, so A carries the small-signal gain. N is Gaussian noise shaped to
-the `.noise` spectrum of the whole channel.
+G, Z and A are in pole-residue form, H(s) = d + sum r_k / (s - p_k). The polynomial is normalised
+to its own slope at zero, and A carries the small-signal gain. N is Gaussian noise shaped to the
+`.noise` density of the whole channel.
 """
 
 import math
@@ -61,7 +58,7 @@ class Rational:
         return numerator
 
     def zeros(self):
-        # frequencies are scaled to 1e11 rad/s so that the polynomial stays well conditioned
+        # scale to 1e11 rad/s, or the numerator's coefficients span too many decades for np.roots
         scale = 1e11
         scaled = Rational(self.poles / scale, self.residues / scale, self.constant)
         numerator = np.trim_zeros(scaled.numerator(), "f")
@@ -123,8 +120,7 @@ def fit_rational(frequency, response, real_poles, complex_poles, constant=False,
     if not np.all(np.isfinite(response)) or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise ModelError("the sweep is not finite, positive and rising")
 
-    # the fit works on a response of magnitude 0.5 at most, and the scale goes back onto the residues;
-    # at exactly 1 the fitter's passivity check (meant for S-parameters) meets a singular matrix
+    # fit at a peak of 0.5, because at 1 the fitter's passivity check (meant for S-parameters) meets a singular matrix
     scale = 2.0 * float(np.max(np.abs(response)))
     if scale == 0:
         raise ModelError("the response is zero")
@@ -203,7 +199,6 @@ def fit_odd_polynomial(x, y, order=5):
     if span == 0:
         raise ModelError("the sweep does not move")
 
-    # the basis is scaled to the sweep's span, then the scale is taken back out
     basis = np.column_stack([(x / span) ** (2 * k + 1) for k in range(terms)])
     scaled, *_ = np.linalg.lstsq(basis, y, rcond=None)
     return np.array([scaled[k] / span ** (2 * k + 1) for k in range(terms)])
@@ -261,7 +256,7 @@ def noise_samples(frequency, density, count, step, seed):
     bins = np.fft.rfftfreq(count, step)
     shape = np.interp(bins, frequency, density, left=0.0, right=0.0)
 
-    # white noise of unit variance has a one-sided density of 2 step, so this scales it to the spectrum
+    # unit-variance white noise has a one-sided power density of 2 step
     return np.fft.irfft(np.fft.rfft(white) * shape / math.sqrt(2.0 * step), count)
 
 
@@ -295,7 +290,7 @@ def nrz(bits, amplitude, ui, ramp, step):
     into = time - index * ui
     following = levels[np.minimum(index + 1, len(bits) - 1)]
 
-    # a boundary's ramp spans ramp/2 on either side of it
+    # edges centred on the bit boundaries
     rising = into < ramp / 2
     signal[rising] = previous[rising] + (levels[index][rising] - previous[rising]) * (0.5 + into[rising] / ramp)
     falling = into > ui - ramp / 2

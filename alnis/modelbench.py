@@ -1,8 +1,4 @@
-"""The model bench: block benches at the run's corner, the model's fit, and its figures.
-
-Run as ``python3 -m alnis.modelbench`` by signoff, which sets SIGNOFF_DIR, SIGNOFF_HEADER,
-SIGNOFF_NETLIST and SIGNOFF_CORNER. Figures are printed as ``name = value`` lines.
-"""
+"""Model bench: fits the channel model at the run's corner and prints its figures."""
 
 import argparse
 import math
@@ -196,33 +192,33 @@ def run_ngspice(deck, folder, name, outputs):
 # fits
 
 def fit_blocks(folder):
-    frequency, (a7p, a7n, outp, outn, colp, coln, finp, finn, zop, zon) = rawfile.read(
+    frequency, (a7p, a7n, outp, outn, collector_p, collector_n, front_inp, front_inn, open_outp, open_outn) = rawfile.read(
         folder / "blocks_ac.raw",
         ["v(a7p)", "v(a7n)", "v(outp)", "v(outn)", "i(vcolp)", "i(vcoln)", "v(fe_inp)", "v(fe_inn)", "v(zo_outp)", "v(zo_outn)"],
         axis="frequency")
 
-    # the test current is 1 A into a1p and out of a1n; the front end's Norton current is the same
-    # differential current, so the front end's share is half the collector current difference
     ladder_voltage = a7p - a7n
     if np.any(ladder_voltage == 0):
         raise ModelError("the ladder output is zero at some frequency")
+
+    # half the collector current difference is the differential Norton current, like the 1 A test current
     responses = {
-        "front": (colp - coln) / 2.0,
+        "front": (collector_p - collector_n) / 2.0,
         "ladder": ladder_voltage,
         "driver": (outp - outn) / ladder_voltage,
-        "zin": 100.0 * (finp - finn) / (1.0 - (finp - finn)),
-        "zout": zop - zon,
+        "zin": 100.0 * (front_inp - front_inn) / (1.0 - (front_inp - front_inn)),
+        "zout": open_outp - open_outn,
     }
     fits, errors = {}, {}
     for name, response in responses.items():
         real, complex_pairs = ORDERS[name]
         fits[name], errors[name] = model.fit_rational(frequency, response, real, complex_pairs, constant=name != "ladder")
 
-    sweep, (dcp, dcn, dop, don) = rawfile.read(folder / "driver_dc.raw", ["v(a7p)", "v(a7n)", "v(outp)", "v(outn)"])
+    sweep, (a7p_dc, a7n_dc, outp_dc, outn_dc) = rawfile.read(folder / "driver_dc.raw", ["v(a7p)", "v(a7n)", "v(outp)", "v(outn)"])
     if len(sweep) < 20:
         raise ModelError(f"the driver sweep has {len(sweep)} points")
-    x = dcp - dcn
-    y = dop - don
+    x = a7p_dc - a7n_dc
+    y = outp_dc - outn_dc
     centre = int(np.argmin(np.abs(x)))
     compression = model.fit_odd_polynomial(x - x[centre], y - y[centre], order=5)
     residual = y - y[centre] - model.odd_polynomial(compression, x - x[centre])

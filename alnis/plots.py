@@ -1,10 +1,4 @@
-"""Plots of the ALNIS testbenches from their ngspice raw files.
-
-Run as ``python3 -m alnis.plots KIND RAW PNG`` with KIND one of eye, ac, step, gain_delay, noise
-or rl, or as ``python3 -m alnis.plots hd3_swing RAW [RAW ...] PNG`` with one hd3 raw file per
-output swing. The figures that alnis.measure gives for the same raw file, and those that the plot
-adds, are printed as ``name = value`` lines, and the plot is saved as a PNG of 600 x 400 pixels.
-"""
+"""Plots of the ALNIS testbenches from their ngspice raw files."""
 
 import argparse
 import math
@@ -151,7 +145,7 @@ def plot_gain_delay(frequency, gain, png, start=0.1e9, delay_start=0.3e9, delay_
     gain_db = 20.0 * np.log10(np.abs(gain))
     delay = group_delay(frequency, gain)
 
-    # delay from 1 GHz, above the self-heating doublet, to the bandwidth
+    # delay spread from 1 GHz to the bandwidth
     band = (frequency >= 1e9) & (frequency <= figures["bw_ghz"] * 1e9)
     if np.count_nonzero(band) < 2:
         raise MeasureError("fewer than two sweep points between 1 GHz and the bandwidth")
@@ -165,7 +159,6 @@ def plot_gain_delay(frequency, gain, png, start=0.1e9, delay_start=0.3e9, delay_
     upper, lower = figure.subplots(2, 1, sharex=True)
     for axes in (upper, lower):
         axes.grid(True, linewidth=0.4, alpha=0.5)
-    # the self-heating doublet below about 100 MHz turns the phase, so the delay starts above it
     shown = frequency >= start
     upper.semilogx(frequency[shown] / 1e9, gain_db[shown], color="tab:blue", linewidth=1.0)
     upper.axhline(figures["gain_db"] - 3.0, color="0.4", linewidth=0.5, linestyle="--")
@@ -178,6 +171,8 @@ def plot_gain_delay(frequency, gain, png, start=0.1e9, delay_start=0.3e9, delay_
         f"delay {figures['delay_1g_ps']:.1f} ps at 1 GHz",
         fontsize=10,
     )
+
+    # draw the delay from 300 MHz, because the self-heating doublet below about 100 MHz turns the phase
     shown = (frequency >= delay_start) & (frequency <= delay_stop)
     lower.semilogx(frequency[shown] / 1e9, 1e12 * delay[shown], color="tab:blue", linewidth=1.0)
     lower.axvline(figures["bw_ghz"], color="tab:red", linewidth=0.6, linestyle="--")

@@ -1,9 +1,4 @@
-"""Long records on the channel model: PRBS7 and PRBS15 eyes, the output spectrum and Touchstone figures.
-
-Run as ``python3 -m alnis.records eyes MODEL.npz OUT``, ``parts MODEL.npz`` or ``touchstone FILE.s2p ...``,
-where MODEL.npz is the fit that the model bench leaves in its run folder. Figures are printed as
-``name = value`` lines.
-"""
+"""Long records on the channel model, outside CI."""
 
 import argparse
 import math
@@ -25,14 +20,14 @@ def eyes(channel, folder, seed=modelbench.NOISE_SEED):
     figures = {}
     for order, repeats in ((7, 5), (15, 2)):
         period = 2 ** order - 1
-        time, output, eye = channel.eye(order, period * repeats, step=STEP, skip_bits=period, seed=seed)
+        _, output, eye = channel.eye(order, period * repeats, step=STEP, skip_bits=period, seed=seed)
         figures[f"prbs{order}_eye_mv"] = eye["eye_mv"]
         figures[f"prbs{order}_eye_pct"] = eye["eye_pct"]
         figures[f"prbs{order}_swing_mvppd"] = eye["swing_mvppd"]
         if order == 15:
-            spectrum_time, spectrum_output = time, output
+            spectrum_output = output
 
-    # one-sided output spectrum of the second PRBS15 period, 61 MHz bins from 16.4 ns segments
+    # spectrum of the second PRBS15 period, 61 MHz bins
     start = int(round((2 ** 15 - 1) * UI / STEP))
     frequency, density = welch(spectrum_output[start:], fs=1 / STEP, nperseg=16384, detrend=False)
     density_db = 10 * np.log10(np.maximum(density, 1e-300) * 1e3)
@@ -50,7 +45,7 @@ def eyes(channel, folder, seed=modelbench.NOISE_SEED):
     band = (frequency > 25e9) & (frequency < 40e9)
     figures["psd_floor_25_40ghz_dbm_hz"] = float(10 * np.log10(np.mean(density[band]) * 1e3))
 
-    # a 1 GHz tone at 600 mVppd out through the whole model, sized from its own small-signal gain
+    # 1 GHz tone at 600 mVppd out
     gain = abs(channel.small_signal(np.array([1e9]))[0])
     amplitude = 0.3 / gain
     tone_time = np.arange(int(round(16e-9 / STEP))) * STEP
@@ -99,8 +94,8 @@ def main(argv=None):
     eye_command.add_argument("out", help="folder for the spectrum")
     part_command = commands.add_parser("parts", help="gain, poles and zeros of each fitted part")
     part_command.add_argument("model", help="model.npz of a model bench run")
-    stone = commands.add_parser("touchstone", help="S21 and S22 figures of Touchstone files")
-    stone.add_argument("files", nargs="+")
+    touchstone_command = commands.add_parser("touchstone", help="S21 and S22 figures of Touchstone files")
+    touchstone_command.add_argument("files", nargs="+")
     arguments = parser.parse_args(argv)
 
     try:

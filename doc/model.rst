@@ -63,8 +63,9 @@ file is missing or garbled, or a fit fails.
    * - rise_err_pct
      - 20-80% rise of the model's step against the transistor step, relative error (row model_rise)
    * - eye_pct
-     - PRBS7, 10 Gb/s, 800 mVppd source, 635 bits with the first 127 left out, the model's noise
-       added from seed 20; vertical opening as a share of the swing (row model_eye)
+     - vertical opening of the PRBS7 eye at 10 Gb/s as a share of the swing, from an 800 mVppd
+       source over 635 bits, with the first 127 left out and the model's noise added from seed 20
+       (row model_eye)
    * - ladder_undershoot_pct
      - undershoot of the step response of Z(s) with a zero rise time (row model_undershoot)
    * - ladder_zero_pos_ghz, ladder_zero_neg_ghz
@@ -82,15 +83,19 @@ Coupling zeros
 --------------
 
 The negative mutual inductance in the tap branches puts a real zero pair into Z(s). With Lc3 and
-Lc5 in place the branches keep only the alternate coupling M26, and the fit finds the pair at
+Lc5 in place the branches keep only the alternate coupling M26. The fit then finds the pair at
 +20.8 and -17.9 GHz at typical, with the notch of the alternate coupling at 26.1 GHz, 2.5 GHz left
-of the axis. A nodal analysis of the ideal ladder (``tools/ladder_zeros.py``, element values read
-from ``ip/``, 6 ohm in the C5 branch, no stage capacitance) gives +20.80 and -18.07 GHz and a notch at
-26.45 GHz. Without Lc3 and Lc5 the fit gives +16.3 and -14.3 GHz and a notch at 63.0 GHz, the
-nodal analysis +16.34 and -14.39 GHz and 64.0 GHz. The pair does not sit at 1/sqrt(M24 C3)
-(40.7 GHz), because the three couplings and both tap branches act together. The nodal analysis,
-which contains no fitted element, places the pair where the fit does. Without the compensation the
-pair moves towards the origin, and the undershoot of the ladder's own step grows about threefold.
+of the axis (the make touchstone run below). Without Lc3 and Lc5 it finds +16.3 and -14.3 GHz and
+a notch at 63.0 GHz (the fault runs below).
+
+A nodal analysis of the ideal ladder, which contains no fitted element, places the pair where the
+fit does. ``python3 tools/ladder_zeros.py`` builds it from the element values in ``ip/``, with
+6 ohm in the C5 branch and no stage capacitance, and gives +20.80 and -18.07 GHz and a notch at
+26.45 GHz. With ``--no-lc`` it gives +16.34 and -14.39 GHz and a notch at 64.0 GHz. Both were run
+on commit 1c4330b, whose coil and ladder equal those of commit 313789d. The pair does not sit at
+1/sqrt(M24 C3) (40.75 GHz, printed by the same tool), because the three couplings and both tap
+branches act together. Without the compensation the pair moves towards the origin, and the
+undershoot of the ladder's own step grows about threefold.
 
 Fit errors and agreement
 ------------------------
@@ -202,17 +207,18 @@ The hot corners take longest, mostly in the operating point of the three copies.
 
 At typical the transistor prbs bench (``signoff sim signoff/alnis.toml prbs --corner tt`` on the
 same commit) reads 623.4 mV of eye in 637.2 mVppd of swing (97.83%), and the model 634.2 mV in
-643.3 mVppd (98.58%). The model's noise integrates to the noise row's own figure at every corner
-(391.7 uVrms at typical), because both come from the same ``.noise``.
+643.3 mVppd (98.58%). The model's noise_uvrms at typical reads 391.7 uVrms in the same run, and
+the noise row 391.6 uVrms in the run of the README's results table (section Results), on the same
+circuits. Both integrate a ``.noise`` density of the channel from 10 MHz to 10 GHz.
 
 The self-heating doublet is modelled. Fitting from 100 kHz puts one pole and zero pair near
-14 MHz into G(s), Z(s) and A(s). It carries the 0.31 dB rise of the driver's gain and the 0.19 dB
-rise of the front end's between 100 kHz and 100 MHz to within the fit errors above. One time
-constant stands in for the devices' spread of thermal time constants, so the slow tail of a long
-held level (about 4% over 20 ns on the transistors, in the note on the thermal tail) is carried
-only in its sum. On the PRBS7 eye the model reads 10.8 mV (1.7% of the swing) above the
-transistors at typical, and this difference bounds what the single time constant and the parts
-listed at the end cost there.
+14 MHz into G(s), Z(s) and A(s), and between 100 kHz and 100 MHz the fitted A(s) rises by 0.31 dB
+and G(s) by 0.19 dB (the tt fit of the make touchstone run). One time constant stands in for the
+devices' spread of thermal time constants. The slow tail of a long held level (about 4% over
+20 ns on the transistors, in Thermal tail and the gain reference) is therefore carried only in
+its sum. On the PRBS7 eye the model reads 10.8 mV (1.7% of the swing) above the transistors at
+typical, and this difference bounds what the single time constant and the parts listed at the end
+cost there.
 
 The model_undershoot row
 ------------------------
@@ -226,9 +232,9 @@ the fault the model's step of the whole channel with those edges (undershoot_mod
 1.74 to 2.21%, below the 2.5% of the undershoot row.
 
 The fault compensation_missing (``tests/faults/compensation_missing.patch``) removes Lc3 and Lc5
-and their loss from ``ip/alnis_coil.sp``. It was applied to a copy of the worktree at commit
-313789d, and ``signoff sim signoff/alnis.toml model --corner CORNER`` was run there at each corner.
-Every figure is from the model.
+and their loss from ``ip/alnis_coil.sp``. For the table below it was applied to a copy of the
+project at commit 313789d, and ``signoff sim signoff/alnis.toml model --corner CORNER`` was run
+there at each corner. Every figure is from the model.
 
 .. list-table::
    :header-rows: 1
@@ -344,8 +350,8 @@ What the model leaves out
 
 * The input buffer and pre-driver are linear in the model. Their compression is about as large
   as the output driver's, so the model's HD3 (-53.4 dBc at typical) reads about 6 dB better than
-  the transistor hd3 bench (-47.3 dBc, hd3 row of the README's results table), and its swing at 800 mVppd is about
-  1% larger than on the transistors.
+  the transistor hd3 bench (-47.3 dBc, row hd3 in the README, section Results). Its swing at
+  800 mVppd is about 1% larger than on the transistors.
 * The pre-driver is taken as an ideal Norton source into the ladder, so the ladder's voltage does
   not act back on its input through the collector-base capacitance.
 * The output driver's compression is static, and its DC sweep includes the self-heating that the

@@ -80,11 +80,12 @@ def test_simulate_is_exact_for_a_ramp():
 
 
 def test_simulate_starts_settled_and_keeps_the_sign():
-    # an inverting pole pair held at -1 reads +2 until the input moves
+    # an inverting pole pair (dc gain -0.8) held at -1 reads +0.8 until the input moves
     pair = Rational([(-1 + 2j) * GHZ, (-1 - 2j) * GHZ], [1j * GHZ, -1j * GHZ])
     gain = pair.dc_gain
     signal = np.concatenate([np.full(100, -1.0), np.full(4000, 1.0)])
     output = pair.simulate(1e-12, signal)
+    assert gain == pytest.approx(-0.8, rel=1e-12)
     assert output[0] == pytest.approx(-gain, rel=1e-12)
     assert output[-1] == pytest.approx(gain, rel=1e-3)
     assert gain == pytest.approx(np.real(pair.response(np.array([0.0]))[0]), rel=1e-12)

@@ -183,6 +183,10 @@ def test_rl_matches_measure(tmp_path, run_plots, run_measure):
     code, figures, _, err = run_plots("rl", raw, png)
     assert code == 0, err
     assert png_size(png) == (600, 400)
+
+    # 100 ohm in parallel with 100 fF, read at 7.5 GHz
+    omega_rc = 2 * np.pi * 7.5e9 * 100.0 * 100e-15
+    assert figures["rl_db"] == pytest.approx(-20 * np.log10(omega_rc / np.sqrt(4 + omega_rc ** 2)), abs=0.01)
     _, measured, _, _ = run_measure("rl", "--raw", raw)
     assert figures == measured
 

@@ -25,7 +25,7 @@ def parameters(path):
 
 
 def matrices(coil, ladder, r5, lossless):
-    # nodes a1, j3, t3, j5, t5, d5, a7, then one current per winding section and tap lead
+    # node voltages a1, j3, t3, j5, t5, d5, a7, then one current per winding section and tap lead
     nodes = 7
     sections = [(0, 1, "l2", "r2"), (1, 3, "l4", "r4"), (3, 6, "l6", "r6"), (1, 2, "lc3", "rc3"), (3, 4, "lc5", "rc5")]
     size = nodes + len(sections)
@@ -85,7 +85,7 @@ def main():
     conductance, capacitance = matrices(coil, ladder, args.r5, args.lossless)
     poles = finite(eigvals(conductance, -capacitance))
 
-    # zeros of a7 for a current into a1: Cramer's rule puts the excitation in a7's column
+    # zeros of a7 for a current into a1, by Cramer's rule with the excitation in a7's column
     excited_g, excited_c = conductance.copy(), capacitance.copy()
     excited_g[:, 6] = 0.0
     excited_c[:, 6] = 0.0

@@ -68,9 +68,9 @@ Figures from `signoff run signoff/alnis.toml in .ci/run on a clean clone of comm
 Rows that are not met, and every part of the specification that is not built yet, are listed with
 their reasons in `signoff/pending`, which `make test` prints.
 
-The datasheet for integrators is [doc/datasheet.rst](doc/datasheet.rst): pins, ratings, operating
-conditions, the electrical characteristics as minimum, typical and maximum over the corners,
-typical curves, the coil model, the layout and application notes.
+The [ALNIS datasheet](doc/datasheet.rst) is written for integrators. It gives the pins, ratings
+and operating conditions, the electrical characteristics as minimum, typical and maximum over the
+corners, typical curves, the coil model, the layout and application notes.
 
 ## Use
 
