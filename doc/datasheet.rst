@@ -114,7 +114,8 @@ the testbenches load each output with 50 fF for its pad.
      - 1.5 V
      - the specification's limit, held at every corner by the rows vce, vce_edge5, vce_ramp200n,
        vce_ramp1u, the vce_noiref rows and iref_absent_vce (largest 1.462 V, vce_edge5 at
-       slow_cold). The kit's model is valid up to 2.0 V and warns above 1.6 V.
+       slow_cold). The kit's npn13G2 model card gives a measured range of Vce up to 2.0 V and
+       sets its vce_max parameter to 1.6 V.
    * - differential input at the pins
      - 500 mVppd
      - the vce benches drive the rated maximum. A larger input has not been simulated.

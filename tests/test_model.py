@@ -166,6 +166,12 @@ def test_prbs_period_and_balance(order):
     assert not np.array_equal(bits[: period // 2], bits[1 : period // 2 + 1])
 
 
+def test_prbs7_first_bits():
+    # x^7 + x^6 + 1 from the all-ones state, stepped by hand
+    expected = [0, 0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0, 1, 1, 0, 0]
+    assert model.prbs(7, 16).tolist() == expected
+
+
 def test_nrz_edges_cross_at_the_bit_boundary():
     time, signal = model.nrz([0, 1, 1, 0], 0.4, 100e-12, 25e-12, 0.5e-12)
     assert signal[0] == -0.4

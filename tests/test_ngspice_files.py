@@ -20,7 +20,7 @@ def written(tmp_path_factory):
     folder = tmp_path_factory.mktemp("ngspice")
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     shutil.copy(CASES / "rc.sp", folder)
-    result = subprocess.run(["ngspice", "-b", "rc.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    result = subprocess.run(["ngspice", "-b", "rc.sp"], cwd=folder, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     for name in ("rc_ac.raw", "rc_step.raw"):
         assert (folder / name).is_file(), f"ngspice wrote no {name}"

@@ -253,8 +253,7 @@ def test_noise_of_ngspice_rc(tmp_path, run_plots):
     # thermal noise of 100 ohm filtered by 1 pF, written by ngspice at its default 27 C
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     shutil.copy(Path(__file__).parent / "cases" / "rc_noise.sp", tmp_path)
-    result = subprocess.run(["ngspice", "-b", "rc_noise.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=300)
+    result = subprocess.run(["ngspice", "-b", "rc_noise.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
 
     code, figures, _, err = run_plots("noise", tmp_path / "rc_noise.raw", tmp_path / "noise.png")

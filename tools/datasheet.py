@@ -140,7 +140,9 @@ def electrical(arguments):
     with open(values_path, newline="") as handle:
         for record in csv.DictReader(handle):
             values.setdefault(record["row"], []).append(record)
-    report = json.loads((run / "report.json").read_text()) if (run / "report.json").is_file() else {}
+    if not (run / "report.json").is_file():
+        sys.exit(f"no report at {run / 'report.json'}; run signoff first")
+    report = json.loads((run / "report.json").read_text())
     items = report.get("checks", {}).get("spec", {}).get("items", [])
     verdicts = {item["name"]: item["status"] for item in items}
     judged = {item["name"]: judged_limits(item["text"]) for item in items}
