@@ -10,15 +10,18 @@
 .param c1_absorbed = 18f
 .param c7_absorbed = 105f
 
-* wire-load estimates
-.param cw_end = 3f
-.param cw_tap = 2f
+* wiring of each node in the extracted layout, every coupling counted to ground; the c5 branch is
+* d5 and a5 together (signoff extract signoff/alnis_ladder.toml alnis_ladder)
+.param cw1 = 3.09f
+.param cw3 = 3.77f
+.param cw5 = 8.39f
+.param cw7 = 8.40f
 
 * square mim side in um for a capacitance in fF (1.5 fF/um2 plus 0.04 fF/um of edge)
-.param side1 = {(-0.16+sqrt(0.0256+6*(c1-c1_absorbed-cw_end)/1e-15))/3}
-.param side3 = {(-0.16+sqrt(0.0256+6*(c3-cw_tap)/1e-15))/3}
-.param side5 = {(-0.16+sqrt(0.0256+6*(c5-cw_tap)/1e-15))/3}
-.param side7 = {(-0.16+sqrt(0.0256+6*(c7-c7_absorbed-cw_end)/1e-15))/3}
+.param side1 = {(-0.16+sqrt(0.0256+6*(c1-c1_absorbed-cw1)/1e-15))/3}
+.param side3 = {(-0.16+sqrt(0.0256+6*(c3-cw3)/1e-15))/3}
+.param side5 = {(-0.16+sqrt(0.0256+6*(c5-cw5)/1e-15))/3}
+.param side7 = {(-0.16+sqrt(0.0256+6*(c7-c7_absorbed-cw7)/1e-15))/3}
 
 * positive side
 xc1p a1p vss cap_cmim w={side1*1u} l={side1*1u}

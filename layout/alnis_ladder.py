@@ -15,11 +15,11 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 GDS = "build/gds/alnis_ladder.gds"
 PNG = "doc/alnis_ladder_layout.png"
 
-# shunt capacitor sides in um, the .param values of ip/alnis_ladder.sp on the 5 nm grid
-C1_SIDE = 3.62
-C3_SIDE = 11.31
-C5_SIDE = 14.59
-C7_SIDE = 22.1
+# shunt capacitor sides in um, the .param values of ip/alnis_ladder.sp rounded to 10 nm
+C1_SIDE = 3.61
+C3_SIDE = 11.26
+C5_SIDE = 14.45
+C7_SIDE = 22.02
 CDEC_SIDE = 51.6
 
 # resistors (w, l) in um
@@ -244,6 +244,10 @@ margin = (RING_METAL - RING_ACTIV) / 2
 span = math.floor((right - left - 2 * margin) * 10) / 10
 bottom_activ = ring_bottom - (RING_BOTTOM + RING_ACTIV) / 2
 height = math.floor((ring_top + margin - bottom_activ - RING_ACTIV) * 10) / 10
+# the pcell centres its contacts on a 0.34 um pitch; a side tie whose end contact comes within 0.15 um
+# of its end breaks Cnt.b against the top tie, so such a length is stepped down
+while (height - 0.34 * math.floor((height + 0.04) / 0.34) + 0.18) / 2 < 0.15 - 1e-6:
+    height = round(height - 0.1, 1)
 place(top, "ptap1", {"w": um(span), "l": um(RING_ACTIV)}, left + margin, bottom_activ + RING_ACTIV + height)
 place(top, "ptap1", {"w": um(span), "l": um(RING_ACTIV)}, left + margin, bottom_activ)
 for x in (left + margin + RING_ACTIV, right - margin):
