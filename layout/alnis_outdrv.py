@@ -40,16 +40,17 @@ RING_EDGE = 29.45
 WALL = (0.6, 3.6)
 WALL_END = 1.1
 COLLECTOR_PAD = (0.75, 1.35, 2.25)
+COLLECTOR_STRAP = 1.15
 TOP_VIA = 0.42
 TOP_VIA_X = (-0.42, 0.42)
 
 # middle band between the pair rows: gap below the upper walls, outp crossing, gap, outn crossing, gap;
 # both cross on topmetal1, and outn dips to a metal4 and metal5 bridge under outp
 MIDDLE = (2.0, 2.0, 2.0, 3.0, 2.0)
-BRIDGE = 2.2
+BRIDGE = 3.0
 TOP_SPACE = 1.64
 
-# wiring in um, about 1 um of width per mA on metal1 to metal4; topmetal1 is four times as thick
+# wiring in um, checked against the kit's current ratings at 105 c (doc, output driver current density)
 TAIL_LINE = (1.5, 3.5)
 COLLECTOR_STUB = 1.6
 BASE_STUB = 0.6
@@ -84,6 +85,8 @@ RING_GAP = 2.0
 RSIL_HEAD = (0.07, 0.33, 0.53)
 RPPD_HEAD = (0.13, 0.43, 0.61)
 RESISTOR_GAP = 1.0
+# via column down the outer rppd head, below topmetal1 and on it (at least 1.64 um, TM1.a)
+HEAD_STACK = (1.3, 1.7)
 TERMINAL_PAD = 1.2
 
 VIA = {"via1": 0.19, "via2": 0.19, "via3": 0.19, "via4": 0.19, "topvia1": 0.42, "cont": 0.16}
@@ -291,7 +294,7 @@ def pair_row(y, row):
         half, pad_low, pad_high = COLLECTOR_PAD
         for device in members:
             strip_low, strip_high = device.span(COLLECTOR_STRIP[0], pad_high)
-            rect("m1", device.x - half, strip_low, device.x + half, strip_high)
+            rect("m1", device.x - COLLECTOR_STRAP, strip_low, device.x + COLLECTOR_STRAP, strip_high)
             low_pad, high_pad = device.span(pad_low, pad_high)
             stack("m1", "m5", device.x - half, low_pad, device.x + half, high_pad)
             centre = (low_pad + high_pad) / 2
@@ -397,7 +400,7 @@ band = upper_walls["p"][3] - rppd_w / 2
 rppd_x = -(RING_EDGE + RESISTOR_GAP + RPPD_HEAD[2])
 rsil_x = rppd_x - rppd_l - RPPD_HEAD[2] - RESISTOR_GAP - RSIL_HEAD[2]
 vcc_pad = rsil_x - rsil_l - RSIL_HEAD[0]
-vcc_stack = (vcc_pad - 2.2, vcc_pad - 0.3)
+vcc_stack = (vcc_pad - 2.6, vcc_pad - 0.3)
 for side in ("p", "n"):
     for kind, size, x in (("rppd", BACK_RPPD, rppd_x), ("rsil", BACK_RSIL, rsil_x)):
         width = size[0]
@@ -419,6 +422,16 @@ for side in ("p", "n"):
     wall = upper_walls[side]
     x1, x2 = mirrored(terminal, column_x(0) - 1.4, side)
     stack("m1", "tm1", x1, wall[2], x2, wall[3])
+    # the wall stack covers only the top 3 um of the rppd head, whose own metal1 is 0.3 um wide, so a
+    # column of stacked vias runs down the rest of the head; a gap keeps its vias apart from the wall's
+    head_low = band - rppd_w / 2 + 0.02
+    x1, x2 = mirrored(terminal, terminal + HEAD_STACK[0], side)
+    stack("m1", "m5", x1, head_low, x2, wall[2] - 0.2)
+    vias("topvia1", x1, head_low, x2, wall[2] - 0.2)
+    for metal in METALS[:-1]:
+        rect(metal, x1, wall[2] - 0.2, x2, wall[2])
+    x1, x2 = mirrored(terminal, terminal + HEAD_STACK[1], side)
+    rect("tm1", x1, head_low, x2, wall[2])
     if side == "p":
         wall[0] = terminal
     else:
