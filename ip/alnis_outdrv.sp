@@ -74,8 +74,9 @@ xrten ten vss vss rsil w=16u l=14u b=0
 
 * back-terminations, 50 ohm composite to vcc
 * a third in rsil, the rest in rppd, so return loss holds at slow_hot
-xrbp1 vcc bp vss rsil w=8u l=19u b=0
-xrbp2 bp outp vss rppd w=10u l=1.0u b=0
-xrbn1 vcc bn vss rsil w=8u l=19u b=0
-xrbn2 bn outn vss rppd w=10u l=1.0u b=0
+* 20 um wide for up to 17.8 mA within the kit's rating of the rppd body and of each head's metal1
+xrbp1 vcc bp vss rsil w=20u l=49.35u b=0
+xrbp2 bp outp vss rppd w=20u l=2.27u b=0
+xrbn1 vcc bn vss rsil w=20u l=49.35u b=0
+xrbn2 bn outn vss rppd w=20u l=2.27u b=0
 .ends alnis_outdrv

@@ -25,8 +25,8 @@ TAIL_ROWS = 2
 DEG_RSIL = (4.0, 1.6)
 DEG_RPPD = (20.0, 0.5)
 TAIL_RSIL = (16.0, 14.0)
-BACK_RSIL = (8.0, 19.0)
-BACK_RPPD = (10.0, 1.0)
+BACK_RSIL = (20.0, 49.35)
+BACK_RPPD = (20.0, 2.27)
 
 # npn13G2 cell, upright: pitch of abutted substrate rings, pin strips, emitter pad, ring edge
 PITCH = 5.8
@@ -336,7 +336,6 @@ def tail_stubs(devices, collectors, bases):
 # from the top down; y is the lower edge of what has been drawn
 VCC_TOP = 0.0
 y = VCC_TOP - VCC_BUS - GROUP_GAP
-rect("tm1", -VCC_X, VCC_TOP - VCC_BUS, VCC_X, VCC_TOP)
 
 
 # upper tails, flipped: collectors down, bases up
@@ -393,31 +392,46 @@ for devices, placed in ((upper, upper_channel), (lower, lower_channel)):
         jog(device, placed[PAIR["emitter"][device.side]])
 
 
-# back-terminations in the middle band, turned to run along it: vcc, rsil, bp, rppd, then the upper wall
+# back-terminations: each rsil lies above the vcc bus, with vcc at its inner end and bp at its outer
+# end; bp comes down the edge strap and along the middle band to the rppd, which is turned to run
+# along the band and feeds the upper wall from its outer head
 rppd_w, rppd_l = BACK_RPPD
 rsil_w, rsil_l = BACK_RSIL
 band = upper_walls["p"][3] - rppd_w / 2
 rppd_x = -(RING_EDGE + RESISTOR_GAP + RPPD_HEAD[2])
-rsil_x = rppd_x - rppd_l - RPPD_HEAD[2] - RESISTOR_GAP - RSIL_HEAD[2]
-vcc_pad = rsil_x - rsil_l - RSIL_HEAD[0]
-vcc_stack = (vcc_pad - 2.6, vcc_pad - 0.3)
+bp_pad = rppd_x - rppd_l - RPPD_HEAD[0]
+bp_stack = (bp_pad - 2.9, bp_pad - 0.3)
+strap = (-VCC_X, -VCC_X + VCC_STRAP)
+edge_stack = (strap[0] + 0.3, strap[0] + 2.9)
+rsil_y = VCC_TOP + RESISTOR_GAP
+rsil_left = edge_stack[1] + 0.3 + RSIL_HEAD[0]
+rsil_right = rsil_left + rsil_l
+vcc_stack = (rsil_right + RSIL_HEAD[0] + 0.3, rsil_right + RSIL_HEAD[0] + 2.9)
+block_top = rsil_y + rsil_w
+rect("tm1", vcc_stack[0], VCC_TOP - VCC_BUS, -vcc_stack[0], VCC_TOP)
 for side in ("p", "n"):
-    for kind, size, x in (("rppd", BACK_RPPD, rppd_x), ("rsil", BACK_RSIL, rsil_x)):
-        width = size[0]
-        if side == "p":
-            place(pcell(kind, size), x, band - width / 2, 1)
-        else:
-            place(pcell(kind, size), -x, band + width / 2, 3)
-    x1, x2 = mirrored(rsil_x + RSIL_HEAD[0], rppd_x - rppd_l - RPPD_HEAD[0], side)
-    rect("m1", x1, band - rsil_w / 2 + 0.02, x2, band + rsil_w / 2 - 0.02)
-    x1, x2 = mirrored(vcc_stack[0], vcc_pad, side)
-    rect("m1", x1, band - rsil_w / 2 + 0.02, x2, band + rsil_w / 2 - 0.02)
+    if side == "p":
+        place(pcell("rppd", BACK_RPPD), rppd_x, band - rppd_w / 2, 1)
+        place(pcell("rsil", BACK_RSIL), rsil_right, rsil_y, 1)
+    else:
+        place(pcell("rppd", BACK_RPPD), -rppd_x, band + rppd_w / 2, 3)
+        place(pcell("rsil", BACK_RSIL), -rsil_right, rsil_y + rsil_w, 3)
+    for head, via_stack in (((rsil_right + RSIL_HEAD[0], vcc_stack[1]), vcc_stack),
+                            ((edge_stack[0], rsil_left - RSIL_HEAD[0]), edge_stack)):
+        x1, x2 = mirrored(*head, side)
+        rect("m1", x1, rsil_y + 0.02, x2, rsil_y + rsil_w - 0.02)
+        x1, x2 = mirrored(*via_stack, side)
+        stack("m1", "tm1", x1, rsil_y + 0.1, x2, rsil_y + rsil_w - 0.1)
     x1, x2 = mirrored(*vcc_stack, side)
-    stack("m1", "tm1", x1, band - rsil_w / 2 + 0.1, x2, band + rsil_w / 2 - 0.1)
-    x1, x2 = mirrored(-VCC_X, vcc_stack[1], side)
+    rect("tm1", x1, VCC_TOP - VCC_BUS, x2, rsil_y + 0.1)
+    x1, x2 = mirrored(*strap, side)
+    rect("tm1", x1, band - VCC_FEED / 2, x2, rsil_y + rsil_w - 0.1)
+    x1, x2 = mirrored(strap[0], bp_stack[1], side)
     rect("tm1", x1, band - VCC_FEED / 2, x2, band + VCC_FEED / 2)
-    x1, x2 = mirrored(-VCC_X, -VCC_X + VCC_STRAP, side)
-    rect("tm1", x1, band - VCC_FEED / 2, x2, VCC_TOP)
+    x1, x2 = mirrored(bp_stack[0], bp_pad, side)
+    rect("m1", x1, band - rppd_w / 2 + 0.02, x2, band + rppd_w / 2 - 0.02)
+    x1, x2 = mirrored(*bp_stack, side)
+    stack("m1", "tm1", x1, band - rppd_w / 2 + 0.1, x2, band + rppd_w / 2 - 0.1)
     terminal = rppd_x + RPPD_HEAD[0]
     wall = upper_walls[side]
     x1, x2 = mirrored(terminal, column_x(0) - 1.4, side)
@@ -509,7 +523,7 @@ tail_rsil_y = tail_feed_low - RSIL_HEAD[2] - 0.1 - rsil_l
 vss_high = tail_rsil_y - RSIL_HEAD[2] - 0.4
 vss_low = vss_high - VSS_BAND
 ring_x = VBN_LINK[1] + RING_GAP + RING_ACTIV
-ring_top = VCC_TOP + RING_GAP + RING_ACTIV
+ring_top = block_top + RING_GAP + RING_ACTIV
 for side in ("p", "n"):
     x1, x2 = mirrored(-TAIL_X - rsil_w / 2, -TAIL_X + rsil_w / 2, side)
     place(pcell("rsil", TAIL_RSIL), x1, tail_rsil_y)
