@@ -1,7 +1,7 @@
 Output driver head stack below the TopMetal1 width
 ==================================================
 
-The outer head of each back-termination rppd in alnis_outdrv is 10 um long, and the stack up to the
+The outer head of each back-termination rppd in alnis_outdrv was 10 um long, and the stack up to the
 collector wall covered only its top 3 um. The rest of the head reached the wall through the head's
 own Metal1, 0.3 um wide. A column of stacked vias was added down the whole head, drawn 1.3 um wide on
 every layer. The first `signoff run -j 2 signoff/alnis_outdrv.toml` of that layout failed drc with

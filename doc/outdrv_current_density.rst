@@ -1,11 +1,12 @@
 Output driver current density
 =============================
 
-The whole supply current of alnis_outdrv runs through one loop per side: from the vcc bus through the
-back-termination (rsil, then rppd) to the collector walls of outp and outn, through the pair to its
-emitters (ep, en), through the split tails to their emitters (tep, ten) and through the tail rsil
-into the vss band. Every segment of that loop in layout/alnis_outdrv.py is compared here with the
-current rating that the kit gives for its layer, via or resistor.
+The whole supply current of alnis_outdrv runs through one loop per side. It leaves the vcc bus
+through the back-termination rsil, which lies above the bus, comes down the edge strap as bp to
+the rppd in the middle band, and reaches the collector walls of outp and outn. From there it passes
+the pair to its emitters (ep, en), the split tails to their emitters (tep, ten) and the tail rsil to
+the vss band. Every segment of that loop in layout/alnis_outdrv.py is compared here with the current
+rating that the kit gives for its layer, via or resistor.
 
 Ratings
 -------
@@ -51,12 +52,15 @@ contact, 0.16 um wide, where the specification rates a square contact of that si
 here at the same current density in its cross-section, 0.3 mA for each 0.16 um of its length
 (1.875 mA/um). That reading is this document's, not the kit's.
 
+A resistor head is fed through Metal1 no wider than the head, so the Metal1 rating, not the contact,
+sets the width of every resistor in the loop.
+
 Currents
 --------
 
 The currents are DC operating points of the schematic of the whole channel with a 100 ohm load, from
 `signoff sim signoff/alnis_outdrv.toml dc --corner fast_hot --schematic` and the same with
-`--corner slow_hot`, on commit ea149bc. The input is once at rest and once held at the rated maximum
+`--corner slow_hot`, on commit 3f28791. The input is once at rest and once held at the rated maximum
 of 500 mVppd at the pins, as a long run of equal bits holds it. Both hot corners are at 105 C, and
 slow_hot (2.375 V) draws more than fast_hot (2.625 V), since its tails carry 15.9 mA per side against
 15.0 mA.
@@ -73,7 +77,7 @@ slow_hot (2.375 V) draws more than fast_hot (2.625 V), since its tails carry 15.
      - 14.97
      - 17.26
      - 15.84
-     - 17.78
+     - 17.76
    * - collectors of one side
      - 14.97
      - 19.52
@@ -98,22 +102,23 @@ slow_hot (2.375 V) draws more than fast_hot (2.625 V), since its tails carry 15.
      - 0
      - 4.50
      - 0
-     - 4.19
+     - 4.18
    * - 100 ohm load
      - 0
      - 2.26
      - 0
-     - 2.35
+     - 2.36
 
 The degeneration current is the difference between the collectors and the tails of a side. A half
 row carries half of its side's collectors. The five trunks of a half row are taken to share its
-emitter current evenly.
+emitter current evenly, and a centre trunk next to a degeneration pad is charged with the whole
+degeneration current.
 
 Paths
 -----
 
 Each segment is judged at the largest current of the table above. Widths and via counts are those
-of layout/alnis_outdrv.py on commit ea149bc, with the counts read from the drawn GDS. The capacity is
+of layout/alnis_outdrv.py on commit 3f28791, with the counts read from the drawn GDS. The capacity is
 the rating times the width or the count, and two layers in parallel add.
 
 .. list-table::
@@ -125,71 +130,89 @@ the rating times the width or the count, and two layers in parallel add.
      - Capacity (mA)
      - Current (mA)
      - Use
-   * - top bus, edge straps and feeds
+   * - vcc bus, each half
      - vcc
      - TopMetal1, 4.0 um
      - 60
-     - 17.78
+     - 17.76
      - 30%
-   * - supply stack at the rsil head
+   * - stack at the inner rsil head
      - vcc
-     - 16 TopVia1
-     - 22.4
-     - 17.78
-     - 79%
-   * - supply stack at the rsil head
+     - 46 TopVia1
+     - 64.4
+     - 17.76
+     - 28%
+   * - stack at the inner rsil head
      - vcc
-     - 80 of each of Via1 to Via4
-     - 32
-     - 17.78
-     - 56%
-   * - Metal1 from that stack into the rsil head
-     - vcc
-     - Metal1, 7.96 um
-     - 7.96
-     - 17.78
-     - 223%, exceeded
-   * - back-termination rsil heads (8 x 19 um)
+     - 205 of each of Via1 to Via4
+     - 82
+     - 17.76
+     - 22%
+   * - Metal1 into each rsil head
      - vcc, bp
-     - bar contact, 7.86 um
-     - 14.7
-     - 17.78
-     - 121%, exceeded
-   * - link from rsil to rppd
+     - Metal1, 19.96 um
+     - 19.96
+     - 17.76
+     - 89%
+   * - rsil heads (20 x 49.35 um)
+     - vcc, bp
+     - bar contact, 19.86 um
+     - 37.2
+     - 17.76
+     - 48%
+   * - stack at the outer rsil head
      - bp
-     - Metal1, 7.96 um
-     - 7.96
-     - 17.78
-     - 223%, exceeded
-   * - back-termination rppd body (10 x 1 um)
+     - 46 TopVia1, 205 of each of Via1 to Via4
+     - 64.4
+     - 17.76
+     - 28%
+   * - edge strap and band feed
+     - bp
+     - TopMetal1, 4.0 um
+     - 60
+     - 17.76
+     - 30%
+   * - stack at the inner rppd head
+     - bp
+     - 46 TopVia1, 205 of each of Via1 to Via4
+     - 64.4
+     - 17.76
+     - 28%
+   * - Metal1 into each rppd head
      - bp, outp, outn
-     - 10 um wide
-     - 12.0
-     - 17.78
-     - 148%, exceeded
-   * - back-termination rppd heads
+     - Metal1, 19.96 um
+     - 19.96
+     - 17.76
+     - 89%
+   * - rppd body (20 x 2.27 um)
      - bp, outp, outn
-     - bar contact, 9.86 um
-     - 18.5
-     - 17.78
-     - 96%
-   * - column down the rppd head and wall stack
+     - 20 um wide
+     - 24.0
+     - 17.76
+     - 74%
+   * - rppd heads
+     - bp, outp, outn
+     - bar contact, 19.86 um
+     - 37.2
+     - 17.76
+     - 48%
+   * - column down the outer rppd head and wall stack
      - outp, outn
-     - 16 TopVia1
-     - 22.4
-     - 17.78
-     - 79%
-   * - column down the rppd head and wall stack
+     - 28 TopVia1
+     - 39.2
+     - 17.76
+     - 45%
+   * - column down the outer rppd head and wall stack
      - outp, outn
-     - 84 of each of Via1 to Via4
-     - 33.6
-     - 17.78
-     - 53%
-   * - column down the rppd head
+     - 147 of each of Via1 to Via4
+     - 58.8
+     - 17.76
+     - 30%
+   * - column down the outer rppd head
      - outp, outn
      - TopMetal1, 1.7 um
      - 25.5
-     - 17.78
+     - 17.76
      - 70%
    * - collector walls
      - outp, outn
@@ -201,19 +224,19 @@ the rating times the width or the count, and two layers in parallel add.
      - outp, outn
      - TopMetal1, 1.7 um
      - 25.5
-     - 10.07
+     - 10.06
      - 39%
    * - bridge of outn under outp
      - outn
      - Metal4 and Metal5, 3.0 um each
      - 12
-     - 10.07
+     - 10.06
      - 84%
    * - ends of that bridge
      - outn
      - 9 TopVia1 each
      - 12.6
-     - 10.07
+     - 10.06
      - 80%
    * - collector pad of one device
      - outp, outn
@@ -269,12 +292,18 @@ the rating times the width or the count, and two layers in parallel add.
      - 3.96
      - 4.50
      - 114%, exceeded
-   * - stacks from the degeneration pads to the trunks, input held
+   * - stacks from the degeneration pads to the centre trunks next to those stacks, input held
      - ep, en
      - 6 of each of Via1 to Via3
      - 2.4
      - 4.50
      - 188%, exceeded
+   * - centre trunks next to those stacks, input held
+     - ep, en
+     - Metal4, 1.5 um
+     - 3.0
+     - 4.50
+     - 150%, exceeded
    * - emitter jog of one tail device
      - tep, ten
      - Metal2, 1.85 um
@@ -318,12 +347,19 @@ the rating times the width or the count, and two layers in parallel add.
      - 15.95
      - 53%
 
+Both resistors of each back-termination are 20 um wide, where the rsil was 8 um and the rppd 10 um.
+Each is a little longer than the former number of squares (49.35 against 47.5 um, 2.27 against
+2.0 um), because its head resistance falls with the width. The composite reads 50.70 ohm at tt
+against 50.68 ohm before, 61.21 ohm against 60.41 ohm at slow_hot and 43.08 ohm against 43.67 ohm
+at fast_cold. These come from an ngspice run, not committed, of the two resistors alone on the
+kit's models (res_typ at 27 C, res_wcs at 105 C, res_bcs at -20 C).
+
 Return loss
 -----------
 
-The via column down each rppd head, the wider collector straps, the wider supply stacks and the
-longer bridge add about 2.3 fF from each output to vss in the extraction (outp 15.7 fF, outn
-17.5 fF). The return loss falls a little and keeps its margin.
+The wider rppd, its longer head column and the wider collector straps add about 4 fF from each
+output to vss in the extraction (outp 17.5 fF, outn 19.4 fF, against 13.4 fF and 15.2 fF before),
+and the return loss falls by about 1 dB.
 
 .. list-table::
    :header-rows: 1
@@ -335,32 +371,30 @@ longer bridge add about 2.3 fF from each output to vss in the extraction (outp 1
    * - rl_outdrv, `signoff sim signoff/alnis_outdrv.toml rl`
      - tt
      - 13.75 dB
-     - 13.61 dB
+     - 12.91 dB
    * - rl_outdrv, the same
      - slow_hot
      - 12.20 dB
-     - 12.09 dB
+     - 11.26 dB
    * - return_loss, `signoff sim signoff/alnis.toml rl`
      - tt
      - 15.79 dB
-     - 15.61 dB
+     - 14.75 dB
+   * - return_loss, the same
+     - slow_hot
+     - 14.33 dB
+     - 13.19 dB
 
-Both columns come from the extracted output driver. Before is its layout on commit 8dfdd3f (for
-return_loss, the whole worktree on commit 3b21d23), after is commit ea149bc. `signoff run -j 2
-signoff/alnis_outdrv.toml` on ea149bc passed, with rl_outdrv from 12.09 dB (slow_hot) to 13.93 dB.
+Both columns come from the extracted output driver, before from its layout and schematic on commit
+8dfdd3f (return_loss at tt on 3b21d23, whose output driver is the same) and after from commit
+3f28791. `signoff run -j 2 signoff/alnis_outdrv.toml` on 3f28791
+passed, with rl_outdrv from 11.26 dB (slow_hot) to 13.14 dB (fast_hot).
 
 Exceeded ratings
 ----------------
 
-The back-terminations are over their ratings even with the input at rest (15.84 mA at slow_hot).
-The rppd body allows 12 mA at its 10 um width, and every feed into a resistor head must cross
-Metal1 no wider than the head itself, so neither more vias nor wider wiring can cure it. Both
-resistors of each back-termination need a width of at least 18 um at the same number of squares.
-That is an rsil of about 18 x 43 um, which does not fit in the middle band, so it needs a new place
-for the back-terminations and a new return-loss run.
-
 The degeneration carries current only while the input is held away from zero. At the rated maximum
-it exceeds the Metal1 of its 4 um rsil heads and the via stacks from its pads to the centre trunks.
+it exceeds the Metal1 of its 4 um rsil heads, the via stacks from its pads to the centre trunks and
+those trunks. It is not part of the supply loop and is left as it is.
 
-The Metal1 into the tail rsil heads is exactly at its rating at slow_hot with the input held, with
-no margin left.
+The Metal1 into the tail rsil heads is at its rating at slow_hot, with no margin left.
