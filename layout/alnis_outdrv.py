@@ -25,8 +25,8 @@ TAIL_ROWS = 2
 DEG_RSIL = (4.0, 1.6)
 DEG_RPPD = (20.0, 0.5)
 TAIL_RSIL = (16.0, 14.0)
-BACK_RSIL = (8.0, 19.0)
-BACK_RPPD = (10.0, 1.0)
+BACK_RSIL = (20.0, 49.35)
+BACK_RPPD = (20.0, 2.27)
 
 # npn13G2 cell, upright: pitch of abutted substrate rings, pin strips, emitter pad, ring edge
 PITCH = 5.8
@@ -40,16 +40,17 @@ RING_EDGE = 29.45
 WALL = (0.6, 3.6)
 WALL_END = 1.1
 COLLECTOR_PAD = (0.75, 1.35, 2.25)
+COLLECTOR_STRAP = 1.15
 TOP_VIA = 0.42
 TOP_VIA_X = (-0.42, 0.42)
 
 # middle band between the pair rows: gap below the upper walls, outp crossing, gap, outn crossing, gap;
 # both cross on topmetal1, and outn dips to a metal4 and metal5 bridge under outp
 MIDDLE = (2.0, 2.0, 2.0, 3.0, 2.0)
-BRIDGE = 2.2
+BRIDGE = 3.0
 TOP_SPACE = 1.64
 
-# wiring in um, about 1 um of width per mA on metal1 to metal4; topmetal1 is four times as thick
+# wiring in um, checked against the kit's current ratings at 105 c (doc, output driver current density)
 TAIL_LINE = (1.5, 3.5)
 COLLECTOR_STUB = 1.6
 BASE_STUB = 0.6
@@ -84,6 +85,8 @@ RING_GAP = 2.0
 RSIL_HEAD = (0.07, 0.33, 0.53)
 RPPD_HEAD = (0.13, 0.43, 0.61)
 RESISTOR_GAP = 1.0
+# via column down the outer rppd head, below topmetal1 and on it (at least 1.64 um, TM1.a)
+HEAD_STACK = (1.3, 1.7)
 TERMINAL_PAD = 1.2
 
 VIA = {"via1": 0.19, "via2": 0.19, "via3": 0.19, "via4": 0.19, "topvia1": 0.42, "cont": 0.16}
@@ -291,7 +294,7 @@ def pair_row(y, row):
         half, pad_low, pad_high = COLLECTOR_PAD
         for device in members:
             strip_low, strip_high = device.span(COLLECTOR_STRIP[0], pad_high)
-            rect("m1", device.x - half, strip_low, device.x + half, strip_high)
+            rect("m1", device.x - COLLECTOR_STRAP, strip_low, device.x + COLLECTOR_STRAP, strip_high)
             low_pad, high_pad = device.span(pad_low, pad_high)
             stack("m1", "m5", device.x - half, low_pad, device.x + half, high_pad)
             centre = (low_pad + high_pad) / 2
@@ -333,7 +336,6 @@ def tail_stubs(devices, collectors, bases):
 # from the top down; y is the lower edge of what has been drawn
 VCC_TOP = 0.0
 y = VCC_TOP - VCC_BUS - GROUP_GAP
-rect("tm1", -VCC_X, VCC_TOP - VCC_BUS, VCC_X, VCC_TOP)
 
 
 # upper tails, flipped: collectors down, bases up
@@ -390,35 +392,60 @@ for devices, placed in ((upper, upper_channel), (lower, lower_channel)):
         jog(device, placed[PAIR["emitter"][device.side]])
 
 
-# back-terminations in the middle band, turned to run along it: vcc, rsil, bp, rppd, then the upper wall
+# back-terminations: each rsil lies above the vcc bus, with vcc at its inner end and bp at its outer
+# end; bp comes down the edge strap and along the middle band to the rppd, which is turned to run
+# along the band and feeds the upper wall from its outer head
 rppd_w, rppd_l = BACK_RPPD
 rsil_w, rsil_l = BACK_RSIL
 band = upper_walls["p"][3] - rppd_w / 2
 rppd_x = -(RING_EDGE + RESISTOR_GAP + RPPD_HEAD[2])
-rsil_x = rppd_x - rppd_l - RPPD_HEAD[2] - RESISTOR_GAP - RSIL_HEAD[2]
-vcc_pad = rsil_x - rsil_l - RSIL_HEAD[0]
-vcc_stack = (vcc_pad - 2.2, vcc_pad - 0.3)
+bp_pad = rppd_x - rppd_l - RPPD_HEAD[0]
+bp_stack = (bp_pad - 2.9, bp_pad - 0.3)
+strap = (-VCC_X, -VCC_X + VCC_STRAP)
+edge_stack = (strap[0] + 0.3, strap[0] + 2.9)
+rsil_y = VCC_TOP + RESISTOR_GAP
+rsil_left = edge_stack[1] + 0.3 + RSIL_HEAD[0]
+rsil_right = rsil_left + rsil_l
+vcc_stack = (rsil_right + RSIL_HEAD[0] + 0.3, rsil_right + RSIL_HEAD[0] + 2.9)
+block_top = rsil_y + rsil_w
+rect("tm1", vcc_stack[0], VCC_TOP - VCC_BUS, -vcc_stack[0], VCC_TOP)
 for side in ("p", "n"):
-    for kind, size, x in (("rppd", BACK_RPPD, rppd_x), ("rsil", BACK_RSIL, rsil_x)):
-        width = size[0]
-        if side == "p":
-            place(pcell(kind, size), x, band - width / 2, 1)
-        else:
-            place(pcell(kind, size), -x, band + width / 2, 3)
-    x1, x2 = mirrored(rsil_x + RSIL_HEAD[0], rppd_x - rppd_l - RPPD_HEAD[0], side)
-    rect("m1", x1, band - rsil_w / 2 + 0.02, x2, band + rsil_w / 2 - 0.02)
-    x1, x2 = mirrored(vcc_stack[0], vcc_pad, side)
-    rect("m1", x1, band - rsil_w / 2 + 0.02, x2, band + rsil_w / 2 - 0.02)
+    if side == "p":
+        place(pcell("rppd", BACK_RPPD), rppd_x, band - rppd_w / 2, 1)
+        place(pcell("rsil", BACK_RSIL), rsil_right, rsil_y, 1)
+    else:
+        place(pcell("rppd", BACK_RPPD), -rppd_x, band + rppd_w / 2, 3)
+        place(pcell("rsil", BACK_RSIL), -rsil_right, rsil_y + rsil_w, 3)
+    for head, via_stack in (((rsil_right + RSIL_HEAD[0], vcc_stack[1]), vcc_stack),
+                            ((edge_stack[0], rsil_left - RSIL_HEAD[0]), edge_stack)):
+        x1, x2 = mirrored(*head, side)
+        rect("m1", x1, rsil_y + 0.02, x2, rsil_y + rsil_w - 0.02)
+        x1, x2 = mirrored(*via_stack, side)
+        stack("m1", "tm1", x1, rsil_y + 0.1, x2, rsil_y + rsil_w - 0.1)
     x1, x2 = mirrored(*vcc_stack, side)
-    stack("m1", "tm1", x1, band - rsil_w / 2 + 0.1, x2, band + rsil_w / 2 - 0.1)
-    x1, x2 = mirrored(-VCC_X, vcc_stack[1], side)
+    rect("tm1", x1, VCC_TOP - VCC_BUS, x2, rsil_y + 0.1)
+    x1, x2 = mirrored(*strap, side)
+    rect("tm1", x1, band - VCC_FEED / 2, x2, rsil_y + rsil_w - 0.1)
+    x1, x2 = mirrored(strap[0], bp_stack[1], side)
     rect("tm1", x1, band - VCC_FEED / 2, x2, band + VCC_FEED / 2)
-    x1, x2 = mirrored(-VCC_X, -VCC_X + VCC_STRAP, side)
-    rect("tm1", x1, band - VCC_FEED / 2, x2, VCC_TOP)
+    x1, x2 = mirrored(bp_stack[0], bp_pad, side)
+    rect("m1", x1, band - rppd_w / 2 + 0.02, x2, band + rppd_w / 2 - 0.02)
+    x1, x2 = mirrored(*bp_stack, side)
+    stack("m1", "tm1", x1, band - rppd_w / 2 + 0.1, x2, band + rppd_w / 2 - 0.1)
     terminal = rppd_x + RPPD_HEAD[0]
     wall = upper_walls[side]
     x1, x2 = mirrored(terminal, column_x(0) - 1.4, side)
     stack("m1", "tm1", x1, wall[2], x2, wall[3])
+    # the wall stack covers only the top 3 um of the rppd head, whose own metal1 is 0.3 um wide, so a
+    # column of stacked vias runs down the rest of the head; a gap keeps its vias apart from the wall's
+    head_low = band - rppd_w / 2 + 0.02
+    x1, x2 = mirrored(terminal, terminal + HEAD_STACK[0], side)
+    stack("m1", "m5", x1, head_low, x2, wall[2] - 0.2)
+    vias("topvia1", x1, head_low, x2, wall[2] - 0.2)
+    for metal in METALS[:-1]:
+        rect(metal, x1, wall[2] - 0.2, x2, wall[2])
+    x1, x2 = mirrored(terminal, terminal + HEAD_STACK[1], side)
+    rect("tm1", x1, head_low, x2, wall[2])
     if side == "p":
         wall[0] = terminal
     else:
@@ -496,7 +523,7 @@ tail_rsil_y = tail_feed_low - RSIL_HEAD[2] - 0.1 - rsil_l
 vss_high = tail_rsil_y - RSIL_HEAD[2] - 0.4
 vss_low = vss_high - VSS_BAND
 ring_x = VBN_LINK[1] + RING_GAP + RING_ACTIV
-ring_top = VCC_TOP + RING_GAP + RING_ACTIV
+ring_top = block_top + RING_GAP + RING_ACTIV
 for side in ("p", "n"):
     x1, x2 = mirrored(-TAIL_X - rsil_w / 2, -TAIL_X + rsil_w / 2, side)
     place(pcell("rsil", TAIL_RSIL), x1, tail_rsil_y)
