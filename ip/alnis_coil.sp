@@ -13,8 +13,8 @@
 .param m46 = {k46*sqrt(l4*l6)}
 .param m26 = {k26*sqrt(l2*l6)}
 
-* t-equivalent arms: l2+m24+m26, l4+m24+m46, l6+m46+m26
-* each tap branch then holds -m24-m26 or -m46-m26, the tap leads cancel the adjacent part
+* lc3 and lc5 cancel the -m24 and -m46 that the adjacent coils put into each tap branch
+* the alternate coupling m26 has no such t-equivalent and stays uncompensated
 .param lc3 = {m24}
 .param lc5 = {m46}
 

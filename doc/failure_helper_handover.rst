@@ -1,0 +1,27 @@
+Helper Vce peak when iref is removed
+====================================
+
+The simulation options carry rshunt = 1e8, which puts 10 nS from every node to ground. To see
+what it hides, the iref_absent bench was run at fast_hot with the options less rshunt
+(``signoff sim`` on a copy of the sign-off configuration, commit 3b21d23, bias block extracted).
+The largest Vce moved from 1.452 V (output tails) to 1.468 V, and its device from the output tails
+to the base-current helper xqhelp. The fallback current moved only from 37.0% to 36.3% of the
+current with iref.
+
+The peak lies 4.9 ns into the removal of iref. The iref pin falls through the level at which
+xqhelp turns off before fb has risen far enough for the fallback helper xqhfb to take over. For
+about a nanosecond neither helper draws current through the 2.0 kohm collector resistor, so chelp
+rises towards VCC while vbn dips. On the schematic the same run read 1.432 V, against the static
+1.387 V on the fallback.
+
+A capacitor of 20 um by 20 um (about 0.6 pF) from chelp to ground now holds chelp through the
+handover. On the schematic, without rshunt, it brings the peak to 1.388 V, the static level; 12 um
+by 12 um left 1.412 V. It is drawn below the compensation capacitor, its top plate taken up to the
+chelp track on TopMetal1. With the drawn capacitor and the fallback feed shortened to 1000 um (below),
+iref_absent at fast_hot reads 1.431 V without rshunt and 1.423 V with it, the output tails being
+the largest, and the fallback holds 36.3% and 37.0% of the current.
+
+The fallback feed rfb was shortened from 1250 um to 1000 um at the same time, because
+vce_noiref_ramp200n read 1.450 V at fast_hot on the output tails, whose Vce falls as the fallback
+current rises. It now reads 1.390 V there, and the fallback takes 55.3% of the current at
+fast_cold, the highest share (iref_fallback row, at most 90%).
