@@ -25,3 +25,53 @@ The fallback feed rfb was shortened from 1250 um to 1000 um at the same time, be
 vce_noiref_ramp200n read 1.450 V at fast_hot on the output tails, whose Vce falls as the fallback
 current rises. It now reads 1.390 V there, and the fallback takes 55.3% of the current at
 fast_cold, the highest share (iref_fallback row, at most 90%).
+
+Runs without rshunt
+-------------------
+
+With the capacitor and the shorter feed in place, the benches of the reference rows were run
+without rshunt (``signoff sim`` on a copy of the sign-off configuration whose options leave
+rshunt out, commit 533dd55, bias block, ladder and output driver extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - corner
+     - vce_max_v
+     - fallback_pct
+   * - iref_absent
+     - tt
+     - 1.290
+     - 39.1
+   * - iref_absent
+     - slow_hot
+     - 1.187
+     - 29.9
+   * - iref_absent
+     - slow_cold
+     - 1.393
+     - 34.1
+   * - iref_absent
+     - fast_cold
+     - 1.383
+     - 53.1
+   * - iref_absent
+     - fast_hot
+     - 1.362
+     - 43.6
+   * - vce_noiref
+     - fast_hot
+     - 1.366
+     -
+   * - vce_noiref_ramp200n
+     - fast_cold
+     - 1.333
+     -
+   * - vce_noiref_ramp200n
+     - fast_hot
+     - 1.398
+     -
+
+Every figure lies 100 mV or more below 1.5 V, so the rows that the sign-off runs with rshunt do
+not rest on it. The sign-off options keep rshunt, and only the benches above were run without it.

@@ -86,6 +86,8 @@ make test                             # builds, runs signoff on every configurat
 make crossings                        # the crossing corners, outside CI, recorded in doc/crossings.rst
 make offset-split                     # offset with one block's mismatch at a time, recorded in doc/offset_split.rst
 make datasheet                        # datasheet curves at typical and the layout sizes, into doc/datasheet.rst
+make model-eyes                       # PRBS7 and PRBS15 eyes and a long output spectrum on the channel model (CORNER=tt)
+make touchstone                       # the channel's S21 and S22 from the model at the five corners, into build/touchstone
 make datasheet RUN=build/signoff/alnis RUN_NAME="signoff run ... on commit ..."   # and its electrical table from that run
 ```
 
@@ -130,11 +132,11 @@ to 471 mVppd there.
 | cell | contents | design current |
 |---|---|---|
 | alnis_inbuf | 50 ohm rsil termination to VCC, five-device emitter follower per side, sinks with five collector diodes and an emitter rsil per side | 2 x 4 mA |
-| alnis_predrv | eight-device pair per side, 40 ohm rppd degeneration, split ten-device tails | 2 x 7.5 mA |
+| alnis_predrv | eight-device pair per side, 37 ohm rppd degeneration, split ten-device tails | 2 x 7.5 mA |
 | alnis_ladder | cap_cmim C1 to C7 per side, 6 ohm rsil in series with C5, composite Rs and RL of 50 ohm to vtl, composite R_CM of 28.6 ohm to VCC, composite 250 ohm bleeder from vtl to ground, decoupling on vtl | 7.4 mA (bleeder) |
 | alnis_coil | L2, L4 and L6 with their couplings, series loss for Q = 10 at 7.5 GHz, Lc3 and Lc5 towards the taps | model |
 | alnis_outdrv | ten-device pair per side, 15 ohm composite degeneration, split twenty-device tails, 50 ohm composite back-terminations | 2 x 15 mA |
-| alnis_bias | npn mirror at 200 uA with a base-current helper, diode-fed reference, supply-fed fallback reference with an injection diode into the iref pin, pull-down on vbn | 0.2 mA + 0.5 mA |
+| alnis_bias | npn mirror at 200 uA with a base-current helper and a capacitor on its collector, diode-fed reference, supply-fed fallback reference with an injection diode into the iref pin, pull-down on vbn | 0.2 mA + 0.5 mA |
 
 Every current sink carries about 0.1 V on its emitter rsil, because one vbn feeds them all at equal
 current density. Each drawn block uses repeated Nx = 1 devices. The terminations Rs, RL, R_CM, the
@@ -153,8 +155,8 @@ voltage in diode-connected devices, which drop one Vbe at any current, so the si
 
 With iref missing or late, the fallback reference in alnis_bias, fed from VCC through rsil, drives
 vbn through its own helper and feeds part of its current into the iref pin through a diode, so
-that the reference device runs in its active region. It holds the stages at about a quarter to a
-half of their current (row iref_fallback, which also checks that the fallback never takes over).
+that the reference device runs in its active region. It holds the stages at about a third to a
+little over half of their current (row iref_fallback, which also checks that the fallback never takes over).
 Once iref flows, the fallback device asks for more than its feed gives, its node falls about 0.5 V
 below the pin (by hand), its helper and the injection diode turn off and iref alone sets the current. A
 300 kohm base resistor keeps the fallback device out of saturation in that state, and a 10 kohm
@@ -164,16 +166,32 @@ reaches it (fallback saturation note).
 ## Coil model
 
 Each coil is one winding L2, L4, L6 with taps between the sections, k24 = k46 = 0.3 and k26 = 0.16.
-Its T-equivalent has the series arms L2 + M24 + M26, L4 + M24 + M46 and L6 + M46 + M26, and a
-negative inductance of -(M24 + M26) and -(M46 + M26) in the branches towards the taps.
-`tools/ladder_values.py --scale 1.14` solves for the self inductances that make the arms equal the
-ladder's inductors after the 1.14 frequency scaling, and prints them with the mutuals, the loss
+Without M26 its T-equivalent has the series arms L2 + M24, L4 + M24 + M46 and L6 + M46, and a
+negative inductance of -M24 and -M46 in the branches towards the taps. M26 also couples the two
+tap currents, so it has no exact T-equivalent. `tools/ladder_values.py --scale 1.14` takes it into
+the arms as L2 + M24 + M26, L4 + M24 + M46 and L6 + M46 + M26, an approximation, and solves for the
+self inductances that make the arms equal the ladder's inductors after the 1.14 frequency scaling, and prints them with the mutuals, the loss
 resistances and the capacitors. The compensating inductances Lc3 = M24 and Lc5 = M46 are placed in
 series from the taps towards C3 and C5, which cancels the adjacent mutuals. M26 is left
 uncompensated. Every inductance carries a series resistance for Q = 10 at 7.5 GHz and 27 C, with a
 TC of 3.5e-3/K. The first cut was scaled by 1.2. Once the ac bench took its reference at 10 kHz
 instead of 10 MHz, below the self-heating doublet, the bandwidth at fast_cold read 9.09 GHz against
 the 9 GHz limit (a dev run of the ac bench on the schematic, 2026-12-25; bandwidth reference note), so the ladder, coil and capacitors were scaled down by 5% together.
+
+## Channel model
+
+`alnis/model.py` models the channel as a front end G(s) that turns the source into the ladder's
+drive current, the ladder's transimpedance Z(s) with its coupling zeros, the output driver's
+compression polynomial (x, x^3, x^5) and gain A(s), and the output noise from `.noise`. The bench
+`model` fits every part at the corner of its run, from its own block simulations with the drawn
+blocks extracted, with scikit-rf's vector fitting for the rational parts. It compares the model's
+20-80% rise with the transistor channel's under the same 20 ps input edge (row model_rise, at
+most 10% at typical), runs a PRBS7 eye with the model's noise from a seeded generator (row
+model_eye, stretch) and prints the undershoot of the fitted ladder's step with a zero rise time
+(row model_undershoot of the project's own, at most 2.3%, which the fault compensation_missing must
+fail). `make model-eyes` and `make touchstone` run the records that are too long for CI on the
+model. The equations, the fits, what the model leaves out and the recorded runs are in the channel
+model reference (`doc/model.rst`).
 
 ## Layout
 
@@ -254,6 +272,7 @@ cases use signals with known answers. Every pytest case passes at present, so no
 | biasstep | overshoot_pct of the output tail current after a 10% step of iref |
 | iref_absent | vce_max_v and fallback_pct with iref absent, late and removed |
 | hd3_swing | hd3_dbc, vout_mvppd at the output swing vout, for the datasheet's curve (`signoff/datasheet/alnis_datasheet.toml`, outside CI) |
+| model | rise_err_pct, eye_pct, ladder_undershoot_pct and the fit's own figures: the channel model fitted from its block benches at the corner (channel model reference) |
 | levels | out_drop_v, iref_pin_v, ladder_drop_v, predrv_vce_v, predrv_vbe_v, supply_ma, rterm_ohm, rsil_ohm (operating point; no row) |
 
 The vce benches and `benches/iref_absent.sp` are generated by `tools/vce_bench.py`, which finds
@@ -264,6 +283,9 @@ gives one coupling of the coil the wrong sign and must fail the row bw. `short_b
 halves both parts of each back-termination in the driver's schematic and its layout script alike,
 so the drawn block still passes LVS, and must fail the row return_loss. `ladder_cap_wrong_tap`
 draws the damping branch at the C3 row of the ladder and must fail the ladder's LVS.
+`compensation_missing` leaves Lc3 and Lc5 out of the coil and must fail the model's own row
+model_undershoot, the undershoot of the fitted ladder's step with a zero rise time. With the 20 ps
+edges of the step bench the transistor undershoot row alone would not reveal it.
 
 Output offset is reported with no trim (row offset, 20 fixed-seed samples at typical).
 `make offset-split` runs the same bench with one block's mismatch at a time and records the result
