@@ -25,7 +25,8 @@ xqn10 outn in en vss npn13G2 Nx=1
 
 * degeneration, 15 ohm between the emitters for a gain near 1.8
 * composite like the back-terminations, so the gain holds over the corners
-xrdeg1 ep dm vss rsil w=4u l=1.6u b=0
+* rsil 7 um wide for the 4.5 mA that a held input drives through it at fast_hot
+xrdeg1 ep dm vss rsil w=7u l=3.765u b=0
 xrdeg2 dm en vss rppd w=20u l=0.5u b=0
 
 * split tails, 20 x nx=1 per side, 0.1 v on a shared emitter rsil
@@ -69,8 +70,9 @@ xqtn17 en vbn ten vss npn13G2 Nx=1
 xqtn18 en vbn ten vss npn13G2 Nx=1
 xqtn19 en vbn ten vss npn13G2 Nx=1
 xqtn20 en vbn ten vss npn13G2 Nx=1
-xrtep tep vss vss rsil w=16u l=14u b=0
-xrten ten vss vss rsil w=16u l=14u b=0
+* 20 um wide to keep the metal1 of each head within its rating at 15.9 mA
+xrtep tep vss vss rsil w=20u l=17.82u b=0
+xrten ten vss vss rsil w=20u l=17.82u b=0
 
 * back-terminations, 50 ohm composite to vcc
 * a third in rsil, the rest in rppd, so return loss holds at slow_hot

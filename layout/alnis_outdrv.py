@@ -22,9 +22,9 @@ COLUMNS = 10
 TAIL_ROWS = 2
 
 # resistors (w, l) in um
-DEG_RSIL = (4.0, 1.6)
+DEG_RSIL = (7.0, 3.765)
 DEG_RPPD = (20.0, 0.5)
-TAIL_RSIL = (16.0, 14.0)
+TAIL_RSIL = (20.0, 17.82)
 BACK_RSIL = (20.0, 49.35)
 BACK_RPPD = (20.0, 2.27)
 
@@ -58,6 +58,8 @@ EMITTER_BUS = 2.0
 TAIL_BUS = 2.0
 BASE_BUS = 1.0
 TRUNK = (0.3, 1.8)
+CENTRE_TRUNK = (0.3, 3.3)
+DEG_PAD = 2.0
 SPLIT = 0.3
 VCC_BUS = 4.0
 VCC_STRAP = 4.0
@@ -352,21 +354,24 @@ for row in reversed(range(TAIL_ROWS)):
 
 
 # degeneration on the centre line: rsil from ep down to dm, rppd from dm down to en, each reached
-# through the trunk pair on the centre line, which mirror each other
+# through the trunk pair on the centre line, which mirror each other; each pad is stacked to metal3
+# across the whole resistor, so that only via3 is confined to the trunk
 rsil_w, rsil_l = DEG_RSIL
 rppd_w, rppd_l = DEG_RPPD
 pad_x = rsil_w / 2 - 0.02
 y_pad = y - GROUP_GAP + GAP
-rsil_y = y_pad - TERMINAL_PAD - RSIL_HEAD[1] - rsil_l
+rsil_y = y_pad - DEG_PAD - RSIL_HEAD[1] - rsil_l
 place(pcell("rsil", DEG_RSIL), -rsil_w / 2, rsil_y)
 rect("m1", -pad_x, rsil_y + rsil_l + RSIL_HEAD[0], pad_x, y_pad)
-stack("m1", "m4", -TRUNK[1], y_pad - TERMINAL_PAD + 0.2, -TRUNK[0], y_pad)
+stack("m1", "m3", -pad_x, y_pad - DEG_PAD + 0.2, pad_x, y_pad)
+stack("m3", "m4", -CENTRE_TRUNK[1], y_pad - DEG_PAD + 0.2, -CENTRE_TRUNK[0], y_pad)
 rppd_y = rsil_y - RSIL_HEAD[2] - RESISTOR_GAP - RPPD_HEAD[2] - rppd_l
 place(pcell("rppd", DEG_RPPD), -rppd_w / 2, rppd_y)
 rect("m1", -pad_x, rppd_y + rppd_l + RPPD_HEAD[0], pad_x, rsil_y - RSIL_HEAD[0])
-en_pad = rppd_y - RPPD_HEAD[1] - TERMINAL_PAD
+en_pad = rppd_y - RPPD_HEAD[1] - DEG_PAD
 rect("m1", -pad_x, en_pad, pad_x, rppd_y - RPPD_HEAD[0])
-stack("m1", "m4", TRUNK[0], en_pad, TRUNK[1], en_pad + TERMINAL_PAD - 0.2)
+stack("m1", "m3", -pad_x, en_pad, pad_x, en_pad + DEG_PAD - 0.2)
+stack("m3", "m4", CENTRE_TRUNK[0], en_pad, CENTRE_TRUNK[1], en_pad + DEG_PAD - 0.2)
 y = en_pad - GROUP_GAP + GAP
 
 
@@ -490,11 +495,13 @@ tail_stubs(devices, collectors, placed)
 TAIL_BOTTOM = y
 
 
-# metal4 trunks between the columns join each half's pair emitters to its tails' collector buses
+# metal4 trunks between the columns join each half's pair emitters to its tails' collector buses;
+# the centre pair is wider because it also carries the degeneration current of a held input
 for column in range(COLUMNS - 1):
     boundary = column_x(column) + PITCH / 2
-    for net, (x1, x2) in (("ep", (boundary - TRUNK[1], boundary - TRUNK[0])),
-                          ("en", (boundary + TRUNK[0], boundary + TRUNK[1]))):
+    inner, outer = CENTRE_TRUNK if column == COLUMNS // 2 - 1 else TRUNK
+    for net, (x1, x2) in (("ep", (boundary - outer, boundary - inner)),
+                          ("en", (boundary + inner, boundary + outer))):
         for part in ("upper", "lower"):
             spans = [(y1, y2) for name, y1, y2, left, right, where in buses
                      if name == net and where == part and left <= x1 and right >= x2]
