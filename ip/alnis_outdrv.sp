@@ -25,7 +25,7 @@ xqn10 outn in en vss npn13G2 Nx=1
 
 * degeneration, 15 ohm between the emitters for a gain near 1.8
 * composite like the back-terminations, so the gain holds over the corners
-* rsil 7 um wide for the 4.5 mA that a held input drives through it at fast_hot
+* rsil 7 um wide for the 4.8 mA that a held input drives through it at fast_hot
 xrdeg1 ep dm vss rsil w=7u l=3.765u b=0
 xrdeg2 dm en vss rppd w=20u l=0.5u b=0
 
@@ -70,7 +70,7 @@ xqtn17 en vbn ten vss npn13G2 Nx=1
 xqtn18 en vbn ten vss npn13G2 Nx=1
 xqtn19 en vbn ten vss npn13G2 Nx=1
 xqtn20 en vbn ten vss npn13G2 Nx=1
-* 20 um wide to keep the metal1 of each head within its rating at 15.9 mA
+* 20 um wide to keep the metal1 of each head within its rating at 15.8 mA
 xrtep tep vss vss rsil w=20u l=17.82u b=0
 xrten ten vss vss rsil w=20u l=17.82u b=0
 
