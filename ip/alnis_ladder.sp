@@ -48,16 +48,17 @@ xrs2n s1n vtl vss rppd w=10u l=1u b=0
 xrl1n a7n l1n vss rsil w=4u l=8.45u b=0
 xrl2n l1n vtl vss rppd w=10u l=1u b=0
 
-* common-mode drop, 28.6 ohm carries both 7.5 mA pre-driver currents and the bleeder's 7.4 mA.
-* the drop stays near 0.64 v in operation. while the pre-driver is still off at power-up the
-* bleeder alone keeps about 0.2 v across it, so the pair's collectors never sit at vcc
+* common-mode drop, 26.9 ohm for both 7.5 ma pre-driver currents and the bleeder's 10.1 ma.
+* the drop stays near 0.68 v in operation. while the pre-driver is still off at power-up the
+* bleeder alone keeps about 0.3 v across it, so the pair's collectors never sit at vcc
 * (doc, pre-driver power-up note)
-xrcm1 vcc m1 vss rsil w=12u l=15.6u b=0
-xrcm2 m1 vtl vss rppd w=24u l=1.63u b=0
-* bleeder vtl to vss, about 250 ohm, a third rsil like the other composites
-* widths for 7.5 ma within the kit's current rating of each resistor
-xrbl1 vtl bl vss rsil w=5u l=58u b=0
-xrbl2 bl vss vss rppd w=8u l=4.87u b=0
+* 36 um wide, since it carries 26.7 ma at fast_hot and the metal1 into each head is rated 1 ma/um
+xrcm1 vcc m1 vss rsil w=36u l=43.5u b=0
+xrcm2 m1 vtl vss rppd w=36u l=2.25u b=0
+* bleeder vtl to vss, 180 ohm of rppd alone, 15 um wide for 11.7 ma at fast_hot. a third of rsil
+* at that width would be 127 um long. at the cold corners, which set the power-up drop, rppd alone
+* reads 4 to 6% above the composite
+xrbl vtl vss vss rppd w=15u l=10.12u b=0
 xcdec vtl vss cap_cmim w=51.6u l=51.6u
 
 .ends alnis_ladder

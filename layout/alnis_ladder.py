@@ -28,18 +28,17 @@ TERM_RPPD = (10.0, 1.0)
 DAMP_RSIL = (4.0, 2.15)
 
 # common-mode resistor and bleeder, the parts most likely to change
-RCM_RSIL = (12.0, 15.6)
-RCM_RPPD = (24.0, 1.63)
-BLEED_RSIL = (5.0, 58.0)
-BLEED_RPPD = (8.0, 4.87)
+RCM_RSIL = (36.0, 43.5)
+RCM_RPPD = (36.0, 2.25)
+BLEED_RPPD = (15.0, 10.12)
 
 # placement in um
 CAP_GAP = 2.0
 SPINE_WIDTH = 13.0
-RCM_WIDTH = 24.0
-BLEED_WIDTH = 8.0
+RCM_WIDTH = 36.0
+BLEED_WIDTH = 15.0
 RING_METAL = 3.0
-RING_BOTTOM = 8.0
+RING_BOTTOM = 16.0
 RING_ACTIV = 1.0
 RING_GAP = 1.5
 
@@ -65,7 +64,7 @@ top = layout.create_cell("alnis_ladder")
 side = layout.create_cell("alnis_ladder_side")
 
 LAYERS = {name: layout.layer(number, purpose) for name, (number, purpose) in {
-    "Metal1": (8, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
+    "Metal1": (8, 0), "Metal2": (10, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
     "Metal1.pin": (8, 2), "TopMetal1.pin": (126, 2)}.items()}
 
 
@@ -199,12 +198,13 @@ resistor(top, "rsil", RCM_RSIL, -RCM_RSIL[0] / 2, rcm_rsil_y, False)
 box(top, "Metal1", -RCM_WIDTH / 2, rcm_rppd_y + RCM_RPPD[1] + RPPD_HEAD[0],
     RCM_WIDTH / 2, rcm_rsil_y - RSIL_HEAD[0])
 
-# metal2 doubles the spine down to the rl taps, where r_cm's and the pre-driver's currents flow
+# metal2 doubles the spine from r_cm down to the decoupling stack, which takes the bleeder's current
 overlay_bottom = caps["c7"][1] - TERM_RPPD[0] / 2
 overlay_top = rcm_rppd_y - RPPD_HEAD[1]
 # its centre is rounded to 10 nm, because a half-way point can fall on 2.5 nm, off the 5 nm grid
 stack(top, 0, round((overlay_bottom + overlay_top) / 2, 2), "Metal1", "Metal2",
       int((SPINE_WIDTH - 0.5) / VIA_PITCH), int((overlay_top - overlay_bottom - 0.3) / VIA_PITCH))
+box(top, "Metal2", -SPINE_WIDTH / 2, cdec_stack_y, SPINE_WIDTH / 2, overlay_bottom + 1.0)
 
 vcc_y = rcm_rsil_y + RCM_RSIL[1] + RSIL_HEAD[0]
 box(top, "Metal1", -RCM_WIDTH / 2, vcc_y, RCM_WIDTH / 2, vcc_y + 5.0)
@@ -217,20 +217,17 @@ bleed_stack_y = cdec_top - 1.0 - BLEED_WIDTH / 2
 stack(top, bleed_x, bleed_stack_y, "Metal1", "TopMetal1", 8, 8, 4)
 box(top, "TopMetal1", CDEC_SIDE / 2 - 1.0, bleed_stack_y - BLEED_WIDTH / 2,
     bleed_x + WIDE_STACK_TOP, bleed_stack_y + BLEED_WIDTH / 2)
-bleed_top = bleed_stack_y - WIDE_STACK - 0.5 - RSIL_HEAD[1]
-resistor(top, "rsil", BLEED_RSIL, bleed_x - BLEED_RSIL[0] / 2, bleed_top - BLEED_RSIL[1], False)
-box(top, "Metal1", bleed_x - BLEED_WIDTH / 2, bleed_top + RSIL_HEAD[0],
+bleed_top = bleed_stack_y - WIDE_STACK - 0.5 - RPPD_HEAD[1]
+resistor(top, "rppd", BLEED_RPPD, bleed_x - BLEED_RPPD[0] / 2, bleed_top - BLEED_RPPD[1], False)
+box(top, "Metal1", bleed_x - BLEED_WIDTH / 2, bleed_top + RPPD_HEAD[0],
     bleed_x + BLEED_WIDTH / 2, bleed_stack_y + WIDE_STACK)
-rppd_top = bleed_top - BLEED_RSIL[1] - RSIL_HEAD[2] - 1.0 - RPPD_HEAD[3]
-resistor(top, "rppd", BLEED_RPPD, bleed_x - BLEED_RPPD[0] / 2, rppd_top - BLEED_RPPD[1], False)
-box(top, "Metal1", bleed_x - BLEED_WIDTH / 2, rppd_top + RPPD_HEAD[0],
-    bleed_x + BLEED_WIDTH / 2, bleed_top - BLEED_RSIL[1] - RSIL_HEAD[0])
-bleed_bottom = rppd_top - BLEED_RPPD[1] - RPPD_HEAD[0]
+bleed_bottom = bleed_top - BLEED_RPPD[1] - RPPD_HEAD[0]
 block_bottom = min(block_bottom, bleed_bottom - RPPD_HEAD[1])
 box(top, "Metal1", bleed_x - BLEED_WIDTH / 2, block_bottom - RING_GAP,
     bleed_x + BLEED_WIDTH / 2, bleed_bottom)
 
-# substrate tie ring on vss, wider at the bottom where the vss port is
+# substrate tie ring on vss, wider at the bottom where the vss port is and the bleeder's current
+# crosses to it
 ring_top = block_top + RING_GAP
 ring_bottom = block_bottom - RING_GAP
 left, right = ring_outer, -ring_outer
