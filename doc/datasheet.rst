@@ -41,7 +41,7 @@ Block diagram
    * - alnis_ladder
      - ladder capacitors C1 to C7, terminations Rs and RL, damping rsil at C5, common-mode
        resistor R_CM and bleeder on the ladder level vtl, decoupling of vtl
-     - 7.4 mA (bleeder)
+     - 10.1 mA (bleeder)
    * - alnis_coil
      - one tapped coil (L2, L4, L6 and their couplings) with the compensating inductances Lc3 and
        Lc5, a model

@@ -1,0 +1,277 @@
+Ladder level current density
+============================
+
+The ladder level vtl of alnis_ladder hangs from VCC through R_CM and is held down by the bleeder to
+VSS. R_CM carries both pre-driver currents and the bleeder current. From the top of the vtl spine
+the pre-driver currents leave through the Rs taps at the C1 row and the RL taps at the C7 row, and
+the bleeder current runs on down the spine to the decoupling capacitor's via stack, across that
+capacitor's TopMetal1 to the bleeder's stack, through the bleeder and along the bottom bar of the
+tie ring to the vss port. Each segment of that path in layout/alnis_ladder.py is compared here
+with the kit's current ratings, which are those given in Output driver current density, section
+Ratings (1 mA/um for Metal1, 2 mA/um for Metal2 to Metal5, 15 mA/um for TopMetal1, 0.4 mA for each
+Via1 to Via4, 1.4 mA for each TopVia1, 1.2 mA/um of width for an rppd body, and 1.875 mA/um for a
+bar contact, which is that document's reading). The Metal1 of a resistor head is 0.04 um narrower than the resistor, so the head
+sets the width of every resistor on the path.
+
+Resistors
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size (um)
+     - Value at tt (ohm)
+   * - R_CM, rsil part
+     - w = 36, l = 43.5
+     - 8.70
+   * - R_CM, rppd part
+     - w = 36, l = 2.25
+     - 18.19
+   * - bleeder, rppd
+     - w = 15, l = 10.12
+     - 179.9
+
+The values are the kit's models at 27 C with their heads, from an ngspice operating point of each
+resistor fed 1 mA (a deck that is not committed). R_CM keeps a third of rsil like the other
+composites of the ladder and is 0.885 times the former 30.4 ohm (rsil 12 x 15.6 um, rppd 24 x
+1.63 um). The bleeder is rppd alone. A third of rsil at 15 um would need an rsil 127 um long,
+more than twice the side of the decoupling capacitor beside which the bleeder is placed. Against the composite of the same value at tt (rsil 5 x 41.65 um, rppd 8 x
+3.43 um), rppd alone reads 3.9% higher at slow_cold and 5.7% higher at fast_cold, where the drop
+that it sets at power-up matters, and 7.8% lower at slow_hot.
+
+Currents
+--------
+
+The currents come from the dc bench of the block's configuration,
+`signoff sim signoff/alnis_ladder.toml dc --corner tt,slow_hot,fast_hot -j 2` on commit 5e5ce36,
+with the extracted ladder and the schematics of the other blocks. The bench copies the voltages
+across each resistor onto a replica of it and reads the replica's current. The input is once at
+rest and once held with 0.5 V differential at the source, which puts 0.25 V (tt) to 0.29 V
+(slow_hot) at the pins, at or a little above the peak of the rated 500 mVppd. Both hot corners are
+at 105 C. The supply is 2.625 V at fast_hot, which draws the most.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Current (mA)
+     - tt, rest
+     - slow_hot, rest
+     - fast_hot, rest
+     - fast_hot, held
+   * - R_CM
+     - 25.32
+     - 24.21
+     - 26.66
+     - 26.66
+   * - bleeder
+     - 10.11
+     - 7.97
+     - 11.74
+     - 11.74
+   * - one Rs tap
+     - 4.03
+     - 4.32
+     - 4.02
+     - 6.74
+   * - one RL tap
+     - 3.57
+     - 3.80
+     - 3.44
+     - 5.77
+
+Held input moves current between the sides but leaves the sum, so R_CM and the bleeder read the
+same at rest and held. The largest held tap currents are at slow_hot, 6.85 mA on an Rs tap and
+6.02 mA on an RL tap. The drop across R_CM is 0.681 V at tt, 0.781 V at slow_hot and 0.693 V at
+fast_hot.
+
+Path
+----
+
+Each segment is judged at the largest current that passes it. Widths and via counts are those of
+layout/alnis_ladder.py on commit 5e5ce36, with the counts read from the drawn GDS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Segment
+     - Net
+     - Drawn
+     - Capacity (mA)
+     - Current (mA)
+     - Use
+   * - vcc bar above R_CM
+     - vcc
+     - Metal1, 36 um
+     - 36
+     - 26.66
+     - 74%
+   * - Metal1 into each head of R_CM
+     - vcc, m1, vtl
+     - Metal1, 35.96 um
+     - 35.96
+     - 26.66
+     - 74%
+   * - heads of R_CM
+     - vcc, m1, vtl
+     - bar contact, 35.86 um
+     - 67.2
+     - 26.66
+     - 40%
+   * - rppd body of R_CM
+     - m1, vtl
+     - 36 um wide
+     - 43.2
+     - 26.66
+     - 62%
+   * - spine from R_CM to the Rs taps
+     - vtl
+     - Metal1, 13 um, and Metal2, 14.12 um
+     - 41.2
+     - 26.66
+     - 65%
+   * - spine from the Rs taps to the RL taps
+     - vtl
+     - Metal1, 13 um, and Metal2, 14.12 um
+     - 41.2
+     - 18.63
+     - 45%
+   * - spine from the RL taps to the decoupling stack
+     - vtl
+     - Metal1 and Metal2, 13 um each
+     - 39
+     - 11.74
+     - 30%
+   * - decoupling stack and bleeder stack, each
+     - vtl
+     - 64 of each of Via1 to Via4
+     - 25.6
+     - 11.74
+     - 46%
+   * - decoupling stack and bleeder stack, each
+     - vtl
+     - 16 TopVia1
+     - 22.4
+     - 11.74
+     - 52%
+   * - straps to and from the decoupling capacitor's top plate
+     - vtl
+     - TopMetal1, 15 um
+     - 225
+     - 11.74
+     - 5%
+   * - Metal1 from the bleeder stack and into each bleeder head
+     - vtl, vss
+     - Metal1, 14.96 um
+     - 14.96
+     - 11.74
+     - 78%
+   * - bleeder heads
+     - vtl, vss
+     - bar contact, 14.86 um
+     - 27.9
+     - 11.74
+     - 42%
+   * - bleeder body
+     - vtl, vss
+     - 15 um wide
+     - 18
+     - 11.74
+     - 65%
+   * - bottom bar of the tie ring to the vss port
+     - vss
+     - Metal1, 16 um
+     - 16
+     - 11.74
+     - 73%
+
+The current between the Rs and RL taps is the bleeder's and both RL taps' at fast_hot (11.74 mA
+and 6.89 mA with the input held). The Metal2 overlay of the spine is one stack of 4,080 Via1, so its
+vias carry far less than their rating. Below the RL taps a plain Metal2 strip joins the overlay to
+the decoupling stack, so the bleeder current does not rely on the 13 um of Metal1 alone.
+
+The vcc port is a label on the Metal1 bar above R_CM. The level above must land its supply along
+the whole 36 um of that bar, or on a stack as wide, to keep the bar within its rating.
+
+Former sizes
+------------
+
+Before commit 5e5ce36, R_CM's rsil was 12 um wide and its rppd 24 um, and the bleeder was an rsil
+5 um wide and an rppd 8 um wide on an 8 um Metal1 path, with an 8 um bottom bar on the tie ring.
+At fast_hot R_CM carried 23.0 mA and the bleeder 8.1 mA in an operating point of the schematic on
+commit d4cd196 (a deck that is not committed), so the Metal1 into the rsil heads of R_CM ran at
+192% of its rating and that into the bleeder's rsil heads at 163%.
+
+Runs
+----
+
+`signoff run -j 2 signoff/alnis_ladder.toml` on commit 5e5ce36 ended in SIGNOFF PASS with drc and
+lvs clean, the fault ladder_cap_wrong_tap caught by lvs, and atten20 from 18.635 dB (fast_cold) to
+25.494 dB, the same as before. The block grew from 17,489 um2 to 19,047 um2. The wiring of the
+ladder nodes moved by less than 0.1 fF between the extractions of the two commits
+(`signoff extract signoff/alnis_ladder.toml alnis_ladder`), so the wiring values in the schematic
+stand.
+
+The channel, each run `signoff sim signoff/alnis.toml BENCH --corner CORNER` with the extracted
+ladder, output driver and bias block, before on commit d4cd196 and after on commit 5e5ce36:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Bench
+     - Corner
+     - Before
+     - After
+   * - vce_edge5
+     - vce_edge5
+     - slow_cold
+     - 1.4559 V
+     - 1.4403 V
+   * - vce_edge5
+     - vce_edge5
+     - fast_cold
+     - 1.4385 V
+     - 1.4317 V
+   * - vce
+     - vce
+     - slow_cold
+     - 1.4416 V
+     - 1.4241 V
+   * - headroom
+     - vce
+     - slow_hot
+     - 0.2933 V
+     - 0.2926 V
+   * - power
+     - power
+     - tt
+     - 152.89 mW
+     - 159.97 mW
+   * - main
+     - prbs
+     - slow_cold
+     - 596.76 mV
+     - 596.86 mV
+   * - bw
+     - ac
+     - tt
+     - 7.667 GHz
+     - 7.666 GHz
+   * - atten20
+     - ac
+     - tt
+     - 22.709 dB
+     - 22.710 dB
+
+The input buffer, pre-driver and coil are schematics in these runs. In every vce_edge5 and vce run
+the largest Vce is on the pre-driver pair, and the headroom at slow_hot is set by the output
+driver's tails. The power rises by 7.1 mW, the bleeder's extra 2.8 mA at 2.5 V.
+
+Exceeded ratings
+----------------
+
+The terminations were not resized here. Their rsil parts are 4 um wide, and the Metal1 into their
+heads (3.96 um) is rated at 3.96 mA. An Rs tap carries 4.32 mA at slow_hot with the input at rest
+(109%) and 6.85 mA with it held (173%), and an RL tap 6.02 mA held (152%). Their rppd parts, 10 um
+wide, stay within their ratings at 6.85 mA (69% of the head's Metal1).
