@@ -78,56 +78,34 @@ def channel_lines(path, prefix, keep=None):
     return lines
 
 
-def blocks_deck(header, netlist, top):
-    """Three copies from the top cell: the channel, its front end alone, and the channel unloaded."""
-    channel = channel_lines(top, "")
-    front = channel_lines(top, "fe_", keep={"xbias", "xinbuf", "xpredrv"})
-    unloaded = channel_lines(top, "zo_")
-    return "\n".join([
-        "alnis model blocks: ladder, driver sweep, noise, front end and output impedance",
-        f".include {header}",
-        f".include {netlist}",
-        "",
-        "vcc vcc 0 {vdd}",
-        "",
-        "* the channel, input idle through 50 ohm per side",
+def _deck(title, header, netlist, lines, control):
+    return "\n".join([title, f".include {header}", f".include {netlist}", "", "vcc vcc 0 {vdd}", "",
+                      *lines, "", ".control", *control, ".endc", ".end", ""])
+
+
+# the three copies run as three decks, because one operating point of all three together fails
+# to converge at fast_hot and ngspice then falls back on a transient operating point for tens of minutes
+
+def channel_deck(header, netlist, top):
+    """The channel: ladder and driver sweeps, its noise and the ladder's dc level."""
+    return _deck("alnis model blocks: ladder, driver sweep and noise", header, netlist, [
+        "* input idle through 50 ohm per side",
         "iref vcc iref dc 200u",
         "vsp sp vcc dc 0 ac 1",
         "vsn sn vcc dc 0",
         "rsp sp inp 50",
         "rsn sn inn 50",
-        *channel,
+        *channel_lines(top, ""),
         "rload outp outn 100",
         "cpadp outp 0 50f",
         "cpadn outn 0 50f",
         "",
         "* ladder test current, into a1p and out of a1n",
         "itest a1n a1p dc 0 ac 0",
-        "",
-        "* front end, collectors held at the ladder level by vcolp and vcoln",
-        "ifref vcc fe_iref dc 200u",
-        "vfp fe_sp vcc dc 0 ac 0.5",
-        "vfn fe_sn vcc dc 0 ac 0.5 180",
-        "rfp fe_sp fe_inp 50",
-        "rfn fe_sn fe_inn 50",
-        *front,
-        "vcolp fe_a1p 0 dc {vdd-0.9}",
-        "vcoln fe_a1n 0 dc {vdd-0.9}",
-        "",
-        "* output impedance, no load but the pads, input idle",
-        "izref vcc zo_iref dc 200u",
-        "rzp vcc zo_inp 50",
-        "rzn vcc zo_inn 50",
-        *unloaded,
-        "czp zo_outp 0 50f",
-        "czn zo_outn 0 50f",
-        "izo zo_outn zo_outp dc 0 ac 1",
-        "",
-        ".control",
+    ], [
         "op",
-        "let level = v(a1p)",
-        "alter vcolp dc = $&level",
-        "alter vcoln dc = $&level",
+        "let ladder_level = v(a1p)",
+        "print ladder_level",
         "noise v(outp,outn) vsp dec 50 10meg 40g",
         "setplot noise1",
         "write noise.raw onoise_spectrum",
@@ -135,13 +113,53 @@ def blocks_deck(header, netlist, top):
         "alter @vsp[acmag] = 0",
         "alter @itest[acmag] = 1",
         f"ac dec 40 {FIT_LOW:g} {FIT_HIGH:g}",
-        "write blocks_ac.raw v(a7p) v(a7n) v(outp) v(outn) i(vcolp) i(vcoln) v(fe_inp) v(fe_inn) v(zo_outp) v(zo_outn)",
+        "write blocks_ac.raw v(a7p) v(a7n) v(outp) v(outn)",
         "dc itest -6m 6m 0.1m",
         "write driver_dc.raw v(a7p) v(a7n) v(outp) v(outn)",
-        ".endc",
-        ".end",
-        "",
     ])
+
+
+def front_deck(header, netlist, top, level):
+    """The front end alone, its collectors held at the channel's ladder level."""
+    return _deck("alnis model blocks: front end", header, netlist, [
+        "ifref vcc fe_iref dc 200u",
+        "vfp fe_sp vcc dc 0 ac 0.5",
+        "vfn fe_sn vcc dc 0 ac 0.5 180",
+        "rfp fe_sp fe_inp 50",
+        "rfn fe_sn fe_inn 50",
+        *channel_lines(top, "fe_", keep={"xbias", "xinbuf", "xpredrv"}),
+        f"vcolp fe_a1p 0 dc {level:.6g}",
+        f"vcoln fe_a1n 0 dc {level:.6g}",
+    ], [
+        f"ac dec 40 {FIT_LOW:g} {FIT_HIGH:g}",
+        "write front_ac.raw i(vcolp) i(vcoln) v(fe_inp) v(fe_inn)",
+    ])
+
+
+def open_deck(header, netlist, top):
+    """The channel without its load but the pads, input idle, for the output impedance."""
+    return _deck("alnis model blocks: output impedance", header, netlist, [
+        "izref vcc zo_iref dc 200u",
+        "rzp vcc zo_inp 50",
+        "rzn vcc zo_inn 50",
+        *channel_lines(top, "zo_"),
+        "czp zo_outp 0 50f",
+        "czn zo_outn 0 50f",
+        "izo zo_outn zo_outp dc 0 ac 1",
+    ], [
+        f"ac dec 40 {FIT_LOW:g} {FIT_HIGH:g}",
+        "write open_ac.raw v(zo_outp) v(zo_outn)",
+    ])
+
+
+LEVEL = re.compile(r"^ladder_level\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
+
+
+def ladder_level(log):
+    found = LEVEL.findall(Path(log).read_text(errors="replace"))
+    if len(found) != 1:
+        raise ModelError(f"{log}: no single ladder_level line")
+    return float(found[0])
 
 
 PULSE = re.compile(r"^(vs[pn])\s+\S+\s+\S+\s+pulse\(([^)]*)\)", re.IGNORECASE | re.MULTILINE)
@@ -192,10 +210,14 @@ def run_ngspice(deck, folder, name, outputs):
 # fits
 
 def fit_blocks(folder):
-    frequency, (a7p, a7n, outp, outn, collector_p, collector_n, front_inp, front_inn, open_outp, open_outn) = rawfile.read(
-        folder / "blocks_ac.raw",
-        ["v(a7p)", "v(a7n)", "v(outp)", "v(outn)", "i(vcolp)", "i(vcoln)", "v(fe_inp)", "v(fe_inn)", "v(zo_outp)", "v(zo_outn)"],
-        axis="frequency")
+    frequency, (a7p, a7n, outp, outn) = rawfile.read(
+        folder / "blocks_ac.raw", ["v(a7p)", "v(a7n)", "v(outp)", "v(outn)"], axis="frequency")
+    front_frequency, (collector_p, collector_n, front_inp, front_inn) = rawfile.read(
+        folder / "front_ac.raw", ["i(vcolp)", "i(vcoln)", "v(fe_inp)", "v(fe_inn)"], axis="frequency")
+    open_frequency, (open_outp, open_outn) = rawfile.read(
+        folder / "open_ac.raw", ["v(zo_outp)", "v(zo_outn)"], axis="frequency")
+    if not (np.array_equal(front_frequency, frequency) and np.array_equal(open_frequency, frequency)):
+        raise ModelError("the three ac sweeps do not share their frequencies")
 
     ladder_voltage = a7p - a7n
     if np.any(ladder_voltage == 0):
@@ -342,8 +364,12 @@ def main(argv=None):
         folder = Path(names["DIR"])
         started = clock.monotonic()
 
-        deck = blocks_deck(names["HEADER"], names["NETLIST"], arguments.top)
-        run_ngspice(deck, folder, "blocks", ["blocks_ac.raw", "driver_dc.raw", "noise.raw"])
+        header, netlist = names["HEADER"], names["NETLIST"]
+        run_ngspice(channel_deck(header, netlist, arguments.top), folder, "blocks",
+                    ["blocks_ac.raw", "driver_dc.raw", "noise.raw"])
+        level = ladder_level(folder / "blocks.log")
+        run_ngspice(front_deck(header, netlist, arguments.top, level), folder, "front", ["front_ac.raw"])
+        run_ngspice(open_deck(header, netlist, arguments.top), folder, "open", ["open_ac.raw"])
         deck, pulses = step_deck(names["HEADER"], names["NETLIST"], arguments.top, arguments.step_bench)
         run_ngspice(deck, folder, "step", ["step.raw"])
         simulated = clock.monotonic() - started

@@ -200,3 +200,79 @@ the runs that stand are in the README's results table.
      - fix at the wrong depth
      - Kept, and made larger, for the reason and run in the pre-driver power-up note.
      - rows vce and vce_noiref
+
+Repairs after the drawn core
+----------------------------
+
+The corners work left some figures short of their aim, and the layout work left finds in files that
+its helpers could not touch. Each case below was run again on the drawn core (the three drawn
+blocks extracted) with `signoff sim` at the corner named. The figures of the runs that stand are
+in the README's table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DC1
+     - Without rshunt in the options, iref_absent read 1.468 V at fast_hot on the base-current
+       helper, 5 ns into the removal of iref, when both helpers are briefly off.
+     - thin margin, hidden by a simulation option
+     - A 20 um by 20 um capacitor holds the helper's collector. iref_absent reads 1.423 V with
+       rshunt and 1.431 V without it at fast_hot (helper handover note, with the runs without
+       rshunt at every corner).
+     - row iref_absent_vce
+   * - DC2
+     - vce_noiref_ramp200n read 1.450 V at fast_hot on the output tails, whose Vce rises as the
+       fallback current falls.
+     - thin margin
+     - The fallback feed is 1000 um of rsil instead of 1250 um. The row reads 1.390 V there, and
+       the fallback takes 55% of the current at fast_cold.
+     - rows vce_noiref_ramp200n, iref_fallback
+   * - DC3
+     - At the crossings of slow transistors with fast passives the eye at 300 mVppd at the pins
+       read 386.9 mV (sx_cold) and 395.8 mV (sx_hot).
+     - row missed at a crossing
+     - The pre-driver's degeneration is 37 ohm instead of 40 ohm (0.6 dB). prbs_min reads
+       409.1 mV at sx_cold and hd3 -42.3 dBc there, hd3 -43.8 dBc at fast_hot and noise
+       436.9 uVrms at slow_hot.
+     - make crossings, rows eye_min, hd3, noise
+   * - DC4
+     - The bias block's driver current read 33.06 mA at fx_hot against its 27 to 33 mA row.
+     - row missed at a crossing
+     - The reference's emitter rsil is 109 um instead of 110 um. The mirror bench reads 32.75 mA
+       at fx_hot and 27.71 mA at sx_cold.
+     - make crossings, row idrv of the bias block
+   * - DC5
+     - vce_edge5 read 1.462 V at slow_cold on the pre-driver pair during the supply ramp, 38 mV
+       short of the 50 mV aim.
+     - thin margin
+     - The bleeder is 180 ohm of rppd (10.1 mA at tt) and R_CM 26.9 ohm, so the drop in
+       operation stays near 0.68 V and the drop at power-up grows. vce_edge5 reads 1.440 V at
+       slow_cold, and power 160.0 mW at tt (pre-driver power-up note).
+     - rows vce_edge5, vce, power
+   * - DC6
+     - The ladder's capacitors still subtracted the first cut's wire-load estimates, while the
+       extracted wiring added 7 fF on the C5 branch and 6 fF at a7.
+     - detuned filter
+     - Each capacitor is sized against its node's extracted wiring, every node within 0.1% of its
+       target.
+     - ladder configuration, rows bw, atten20, undershoot
+   * - DC7
+     - The output driver's back-terminations exceeded the kit's current rating at rest, and its
+       degeneration and tail rsil heads with the input held at the rated maximum.
+     - reliability
+     - Back-terminations 20 um wide, degeneration rsil 7 um wide with full via stacks, tail rsil
+       20 um wide (output driver current density record). Return loss falls by about 1 dB.
+     - output driver configuration, rows return_loss, rl_outdrv
+   * - DC8
+     - The ladder's R_CM and bleeder heads and its terminations exceeded the kit's current rating
+       at the hot corners.
+     - reliability
+     - R_CM and the bleeder resized (DC5) with 36 um and 15 um heads. The terminations are
+       widened (ladder current density record).
+     - ladder configuration

@@ -46,11 +46,14 @@ run starts settled at its first sample. Noise outside 10 MHz to 40 GHz is taken 
 
 The model bench (``python3 -m alnis.modelbench``, bench ``model`` in ``signoff/alnis.toml``) writes
 and runs its own decks in the run folder through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so
-every part is fitted at the corner of the run, with the drawn blocks extracted. One deck holds three
-copies of the top cell, taken from ``ip/alnis.sp`` with its wire loads: the channel (ladder sweep,
-driver sweep and ``.noise``), its front end alone (G and the input impedance) and the channel
-without its load (the output impedance for S22). The AC sweeps run from 100 kHz to 100 GHz at 40
-points a decade. The second deck is ``benches/step.sp`` itself, so the transistor step and the
+every part is fitted at the corner of the run, with the drawn blocks extracted. Three decks each
+hold one copy of the top cell, taken from ``ip/alnis.sp`` with its wire loads: the channel (ladder
+sweep, driver sweep and ``.noise``), its front end alone with its collectors held at the channel's
+ladder level (G and the input impedance), and the channel without its load (the output impedance
+for S22). They run one after the other, because one operating point of all three copies together
+failed to converge at fast_hot, and ngspice's fallback to a transient operating point then ran for
+more than 17 minutes. The AC sweeps run from 100 kHz to 100 GHz at 40 points a decade. The last
+deck is ``benches/step.sp`` itself, so the transistor step and the
 model's step see the same 20 ps input edges. The bench then prints the figures below, writes the
 fit (``model.npz``) and a Touchstone file, and exits non-zero when ngspice reports an error, a raw
 file is missing or garbled, or a fit fails.

@@ -196,8 +196,12 @@ def synthetic_run(folder, compression):
     a7 = ladder / 2
     write_raw(folder / "blocks_ac.raw", "frequency", FREQUENCY, {
         "v(a7p)": a7, "v(a7n)": -a7, "v(outp)": driver * a7, "v(outn)": -driver * a7,
+    })
+    write_raw(folder / "front_ac.raw", "frequency", FREQUENCY, {
         "i(vcolp)": front, "i(vcoln)": -front,
         "v(fe_inp)": np.full(len(FREQUENCY), 0.25 + 0j), "v(fe_inn)": np.full(len(FREQUENCY), -0.25 + 0j),
+    })
+    write_raw(folder / "open_ac.raw", "frequency", FREQUENCY, {
         "v(zo_outp)": np.full(len(FREQUENCY), 50 + 0j), "v(zo_outn)": np.full(len(FREQUENCY), -50 + 0j),
     })
     current = np.linspace(-6e-3, 6e-3, 121)
@@ -314,3 +318,24 @@ def test_touchstone_figures_refuse_a_missing_file(tmp_path):
 
     with pytest.raises(ModelError, match="no such file"):
         records.touchstone_figures(tmp_path / "absent.s2p")
+
+
+def test_ladder_level_is_read_once(tmp_path):
+    log = tmp_path / "blocks.log"
+    log.write_text("Circuit: alnis\nladder_level = 1.8432e+00\n")
+    assert modelbench.ladder_level(log) == pytest.approx(1.8432)
+    log.write_text("Circuit: alnis\nno level here\n")
+    with pytest.raises(ModelError, match="ladder_level"):
+        modelbench.ladder_level(log)
+    log.write_text("ladder_level = 1.8\nladder_level = 1.9\n")
+    with pytest.raises(ModelError, match="ladder_level"):
+        modelbench.ladder_level(log)
+
+
+def test_sweeps_on_other_frequencies_fail(tmp_path):
+    synthetic_run(tmp_path, [1.9, -0.6, -1.5])
+    write_raw(tmp_path / "open_ac.raw", "frequency", FREQUENCY[:-1], {
+        "v(zo_outp)": np.full(len(FREQUENCY) - 1, 50 + 0j), "v(zo_outn)": np.full(len(FREQUENCY) - 1, -50 + 0j),
+    })
+    with pytest.raises(ModelError, match="frequencies"):
+        modelbench.fit_blocks(tmp_path)
