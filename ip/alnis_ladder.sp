@@ -11,17 +11,22 @@
 .param c7_absorbed = 105f
 
 * wiring of each node in the extracted layout, every coupling counted to ground; the c5 branch is
-* d5 and a5 together (signoff extract signoff/alnis_ladder.toml alnis_ladder)
-.param cw1 = 3.09f
+* d5 and a5 together. cw1 and cw7 are the extracted node minus the schematic one in the cap bench
+* of signoff/alnis_ladder.toml at tt
+.param cw1 = 5.97f
 .param cw3 = 3.77f
 .param cw5 = 8.39f
-.param cw7 = 8.40f
+.param cw7 = 11.51f
+
+* a termination's own capacitance seen from its ladder end, the rsil and rppd models' share at 1 ghz
+* (term_ff of the cap bench); c1 and c7 give it up
+.param cterm = 11.14f
 
 * square mim side in um for a capacitance in fF (1.5 fF/um2 plus 0.04 fF/um of edge)
-.param side1 = {(-0.16+sqrt(0.0256+6*(c1-c1_absorbed-cw1)/1e-15))/3}
+.param side1 = {(-0.16+sqrt(0.0256+6*(c1-c1_absorbed-cw1-cterm)/1e-15))/3}
 .param side3 = {(-0.16+sqrt(0.0256+6*(c3-cw3)/1e-15))/3}
 .param side5 = {(-0.16+sqrt(0.0256+6*(c5-cw5)/1e-15))/3}
-.param side7 = {(-0.16+sqrt(0.0256+6*(c7-c7_absorbed-cw7)/1e-15))/3}
+.param side7 = {(-0.16+sqrt(0.0256+6*(c7-c7_absorbed-cw7-cterm)/1e-15))/3}
 
 * positive side
 xc1p a1p vss cap_cmim w={side1*1u} l={side1*1u}
@@ -38,14 +43,16 @@ xr5n a5n d5n vss rsil w=4u l=2.15u b=0
 xc7n a7n vss cap_cmim w={side7*1u} l={side7*1u}
 
 * terminations, 50 ohm each
-* a third of each is rsil so the composite moves about -15% to +20% over the corners
-xrs1p a1p s1p vss rsil w=4u l=8.45u b=0
+* a third of each is rsil so the composite moves about -15% to +20% over the corners.
+* the rsil is 8 um wide, since a held input puts 6.85 ma through an rs tap at slow_hot and the
+* metal1 into each head is rated 1 ma/um; the 10 um rppd already carries it
+xrs1p a1p s1p vss rsil w=8u l=18.15u b=0
 xrs2p s1p vtl vss rppd w=10u l=1u b=0
-xrl1p a7p l1p vss rsil w=4u l=8.45u b=0
+xrl1p a7p l1p vss rsil w=8u l=18.15u b=0
 xrl2p l1p vtl vss rppd w=10u l=1u b=0
-xrs1n a1n s1n vss rsil w=4u l=8.45u b=0
+xrs1n a1n s1n vss rsil w=8u l=18.15u b=0
 xrs2n s1n vtl vss rppd w=10u l=1u b=0
-xrl1n a7n l1n vss rsil w=4u l=8.45u b=0
+xrl1n a7n l1n vss rsil w=8u l=18.15u b=0
 xrl2n l1n vtl vss rppd w=10u l=1u b=0
 
 * common-mode drop, 26.9 ohm for both 7.5 ma pre-driver currents and the bleeder's 10.1 ma.

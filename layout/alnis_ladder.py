@@ -16,14 +16,14 @@ GDS = "build/gds/alnis_ladder.gds"
 PNG = "doc/alnis_ladder_layout.png"
 
 # shunt capacitor sides in um, the .param values of ip/alnis_ladder.sp rounded to 10 nm
-C1_SIDE = 3.61
+C1_SIDE = 1.96
 C3_SIDE = 11.26
 C5_SIDE = 14.45
-C7_SIDE = 22.02
+C7_SIDE = 21.8
 CDEC_SIDE = 51.6
 
 # resistors (w, l) in um
-TERM_RSIL = (4.0, 8.45)
+TERM_RSIL = (8.0, 18.15)
 TERM_RPPD = (10.0, 1.0)
 DAMP_RSIL = (4.0, 2.15)
 
@@ -51,6 +51,9 @@ METAL5_SPACE = 0.6
 # half widths of a 4 x 4 via stack, below topmetal1 and on it
 STACK = 0.87
 STACK_TOP = 1.05
+# the same for the 6 x 6 stack with 3 x 3 top vias that lands a termination on its top plate
+TAP_STACK = 1.345
+TAP_STACK_TOP = 1.47
 # the same for an 8 x 8 stack with 4 x 4 top vias, on the bleeder's path
 WIDE_STACK = 1.83
 WIDE_STACK_TOP = 1.89
@@ -116,8 +119,8 @@ rppd_right = spine_edge - 1.0
 rppd_left = rppd_right - TERM_RPPD[1]
 rsil_right = rppd_left - RPPD_HEAD[3] - 1.0 - RSIL_HEAD[2]
 rsil_left = rsil_right - TERM_RSIL[1]
-stack_x = rsil_left - RSIL_HEAD[2] - 0.4 - STACK
-plane_right = stack_x - STACK - METAL5_SPACE
+stack_x = rsil_left - RSIL_HEAD[2] - 0.4 - TAP_STACK
+plane_right = stack_x - TAP_STACK - METAL5_SPACE
 cap_right = plane_right - MIM_METAL5
 column_width = max(C1_SIDE, C3_SIDE, C5_SIDE, C7_SIDE)
 ring_inner = cap_right - column_width - MIM_METAL5 - RING_GAP
@@ -133,16 +136,22 @@ column_bottom = y + CAP_GAP
 cdec_top = column_bottom - CAP_GAP
 
 
-def top_plate_tap(y_centre):
+def top_plate_tap(y_centre, vias=4, top_vias=2, half=STACK_TOP, side_um=None):
     # top plate on topmetal1 down to metal1 just inside the column
-    stack(side, stack_x, y_centre, "Metal1", "TopMetal1")
-    box(side, "TopMetal1", cap_right - 1.0, y_centre - STACK_TOP, stack_x, y_centre + STACK_TOP)
+    stack(side, stack_x, y_centre, "Metal1", "TopMetal1", vias, vias, top_vias)
+    reach = 1.0
+    # the pcell draws a small cap's topmetal1 under the 1.64 um minimum, so the strap covers the
+    # whole cap instead, no taller than the cap to keep its space to the next row
+    if side_um is not None and side_um < 2 * half:
+        reach, half = side_um, side_um / 2
+    box(side, "TopMetal1", cap_right - reach, y_centre - half, stack_x, y_centre + half)
 
 
-def termination(y_centre):
-    top_plate_tap(y_centre)
+def termination(name, side_um):
+    y_centre = caps[name][1]
+    top_plate_tap(y_centre, 6, 3, TAP_STACK_TOP, side_um)
     rail = TERM_RSIL[0] / 2
-    box(side, "Metal1", stack_x - STACK, y_centre - rail, rsil_left - RSIL_HEAD[0], y_centre + rail)
+    box(side, "Metal1", stack_x - TAP_STACK, y_centre - rail, rsil_left - RSIL_HEAD[0], y_centre + rail)
     resistor(side, "rsil", TERM_RSIL, rsil_left, y_centre - rail, True)
     box(side, "Metal1", rsil_right + RSIL_HEAD[0], y_centre - rail,
         rppd_left - RPPD_HEAD[0], y_centre + rail)
@@ -152,8 +161,8 @@ def termination(y_centre):
 
 
 # rs at c1, rl at c7
-termination(caps["c1"][1])
-termination(caps["c7"][1])
+termination("c1", C1_SIDE)
+termination("c7", C7_SIDE)
 
 # damping rsil between the c5 top plate and the a5 tap
 y5 = caps["c5"][1]
