@@ -26,7 +26,7 @@ xrhelp vcc chelp vss rppd w=1u l=7.5u b=0
 xchelp chelp vss cap_cmim w=20u l=20u
 
 * fallback reference, fed from the supply
-* it holds the stages at about a third to a half of their current while iref is late or missing,
+* it holds the stages at about a quarter to a half of their current while iref is late or missing,
 * which keeps every vce below 1.5 v. rfb is rsil so that its current stays nearly flat from
 * fast_cold to fast_hot, below what qfb would take from vbn. once iref flows, qfb can sink no
 * more than rfb gives, fb falls, its helper turns off and iref alone sets vbn.
@@ -40,7 +40,7 @@ xcbfb vbn bfb cap_cmim w=8u l=8u
 xrefb efb vss vss rsil w=1u l=110u b=0
 * the diode takes one vbe, so qfb sits at about one vbe instead of two
 xqdfb fb fb cfb vss npn13G2 Nx=1
-xrfb vcc fb vss rsil w=1u l=1000u b=0
+xrfb vcc fb vss rsil w=1u l=1250u b=0
 xqhfb chelp fb vbn vss npn13G2 Nx=1
 
 * injection diode from the fallback into the iref pin
