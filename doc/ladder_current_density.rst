@@ -404,9 +404,11 @@ with `--schematic`, on the extracted layout, after on commit 66683c3 and before 
 7c33d9a with the bench added and its replica at the former 4 x 8.45 um rsil. Before, the
 terminations' own capacitance was not taken from C1 and C7, and the wiring at a1 had grown to
 4.11 fF against the 3.09 fF of the schematic (9.75 fF against 8.40 fF at a7). With the wiring now 5.97 fF at a1 and 11.51 fF at
-a7, C1 went from 3.61 um to 1.96 um a side and C7 from 22.02 um to 21.80 um. C3 and C5 were not
-resized. The C5 branch stays 1.56 fF (0.5%) above its target, mostly the own capacitance of the
-damping rsil, which the sizing of C5 does not take yet.
+a7, C1 went from 3.61 um to 1.96 um a side and C7 from 22.02 um to 21.80 um. The C5 branch then
+stood 1.56 fF (0.5%) above its target, mostly the own capacitance of the damping rsil. C5 now
+gives that up as the parameter cr5 (14.41 um a side instead of 14.45 um), and the same cap bench
+on the extracted layout of commit d0025d4 with that change reads 323.56 fF on the C5 branch, 195.78 fF
+at a3, and 41.19 fF and 843.90 fF at a1 and a7 with the absorbed stage capacitance.
 
 Runs of the termination change
 ------------------------------

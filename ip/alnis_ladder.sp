@@ -22,10 +22,13 @@
 * (term_ff of the cap bench); c1 and c7 give it up
 .param cterm = 11.14f
 
+* the damping rsil's own capacitance, which the c5 branch read above its target in the cap bench
+.param cr5 = 1.56f
+
 * square mim side in um for a capacitance in fF (1.5 fF/um2 plus 0.04 fF/um of edge)
 .param side1 = {(-0.16+sqrt(0.0256+6*(c1-c1_absorbed-cw1-cterm)/1e-15))/3}
 .param side3 = {(-0.16+sqrt(0.0256+6*(c3-cw3)/1e-15))/3}
-.param side5 = {(-0.16+sqrt(0.0256+6*(c5-cw5)/1e-15))/3}
+.param side5 = {(-0.16+sqrt(0.0256+6*(c5-cw5-cr5)/1e-15))/3}
 .param side7 = {(-0.16+sqrt(0.0256+6*(c7-c7_absorbed-cw7-cterm)/1e-15))/3}
 
 * positive side

@@ -18,7 +18,7 @@ PNG = "doc/alnis_ladder_layout.png"
 # shunt capacitor sides in um, the .param values of ip/alnis_ladder.sp rounded to 10 nm
 C1_SIDE = 1.96
 C3_SIDE = 11.26
-C5_SIDE = 14.45
+C5_SIDE = 14.41
 C7_SIDE = 21.8
 CDEC_SIDE = 51.6
 
