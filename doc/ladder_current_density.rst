@@ -407,7 +407,7 @@ terminations' own capacitance was not taken from C1 and C7, and the wiring at a1
 a7, C1 went from 3.61 um to 1.96 um a side and C7 from 22.02 um to 21.80 um. The C5 branch then
 stood 1.56 fF (0.5%) above its target, mostly the own capacitance of the damping rsil. C5 now
 gives that up as the parameter cr5 (14.41 um a side instead of 14.45 um), and the same cap bench
-on the extracted layout of commit d0025d4 with that change reads 323.56 fF on the C5 branch, 195.78 fF
+on the extracted layout of the commit that makes this change (38a9e37) reads 323.56 fF on the C5 branch, 195.78 fF
 at a3, and 41.19 fF and 843.90 fF at a1 and a7 with the absorbed stage capacitance.
 
 Runs of the termination change
