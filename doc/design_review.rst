@@ -222,16 +222,18 @@ in the README's table.
      - Without rshunt in the options, iref_absent read 1.468 V at fast_hot on the base-current
        helper, 5 ns into the removal of iref, when both helpers are briefly off.
      - thin margin, hidden by a simulation option
-     - A 20 um by 20 um capacitor holds the helper's collector. iref_absent reads 1.423 V with
-       rshunt and 1.431 V without it at fast_hot (helper handover note, with the runs without
-       rshunt at every corner).
+     - A 20 um by 20 um capacitor holds the helper's collector. iref_absent then read 1.423 V with
+       rshunt at fast_hot, the output tails being the largest (helper handover note, with the runs
+       without rshunt at every corner).
      - row iref_absent_vce
    * - DC2
      - vce_noiref_ramp200n read 1.450 V at fast_hot on the output tails, whose Vce rises as the
        fallback current falls.
      - thin margin
-     - The fallback feed is 1000 um of rsil instead of 1250 um. The row reads 1.390 V there, and
-       the fallback takes 55% of the current at fast_cold.
+     - A fallback feed of 1000 um instead of 1250 um read 1.390 V, but left the operating point
+       at fast_cold to ngspice's transient fallback (fallback feed note), so the feed stays at
+       1250 um. The larger bleeder of DC5 lowers the tails' Vce with iref absent too, and the row
+       reads 1.392 V at fast_hot.
      - rows vce_noiref_ramp200n, iref_fallback
    * - DC3
      - At the crossings of slow transistors with fast passives the eye at 300 mVppd at the pins

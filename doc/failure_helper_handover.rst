@@ -17,21 +17,16 @@ rises towards VCC while vbn dips. On the schematic the same run read 1.432 V, ag
 A capacitor of 20 um by 20 um (about 0.6 pF) from chelp to ground now holds chelp through the
 handover. On the schematic, without rshunt, it brings the peak to 1.388 V, the static level; 12 um
 by 12 um left 1.412 V. It is drawn below the compensation capacitor, its top plate taken up to the
-chelp track on TopMetal1. With the drawn capacitor and the fallback feed shortened to 1000 um (below),
-iref_absent at fast_hot reads 1.431 V without rshunt and 1.423 V with it, the output tails being
-the largest, and the fallback holds 36.3% and 37.0% of the current.
-
-The fallback feed rfb was shortened from 1250 um to 1000 um at the same time, because
-vce_noiref_ramp200n read 1.450 V at fast_hot on the output tails, whose Vce falls as the fallback
-current rises. It now reads 1.390 V there, and the fallback takes 55.3% of the current at
-fast_cold, the highest share (iref_fallback row, at most 90%).
+chelp track on TopMetal1. With the drawn capacitor, iref_absent at fast_hot read 1.423 V with
+rshunt, the output tails being the largest.
 
 Runs without rshunt
 -------------------
 
-With the capacitor and the shorter feed in place, the benches of the reference rows were run
-without rshunt (``signoff sim`` on a copy of the sign-off configuration whose options leave
-rshunt out, commit 533dd55, bias block, ladder and output driver extracted).
+With the capacitor in place, the fallback feed at 1250 um (fallback feed note) and the larger
+bleeder, the benches of the reference rows were run without rshunt (``signoff sim`` on a copy of
+the sign-off configuration whose options leave rshunt out, commit d0025d4, bias block, ladder and
+output driver extracted).
 
 .. list-table::
    :header-rows: 1

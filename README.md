@@ -133,21 +133,24 @@ to 471 mVppd there.
 |---|---|---|
 | alnis_inbuf | 50 ohm rsil termination to VCC, five-device emitter follower per side, sinks with five collector diodes and an emitter rsil per side | 2 x 4 mA |
 | alnis_predrv | eight-device pair per side, 37 ohm rppd degeneration, split ten-device tails | 2 x 7.5 mA |
-| alnis_ladder | cap_cmim C1 to C7 per side, 6 ohm rsil in series with C5, composite Rs and RL of 50 ohm to vtl, composite R_CM of 28.6 ohm to VCC, composite 250 ohm bleeder from vtl to ground, decoupling on vtl | 7.4 mA (bleeder) |
+| alnis_ladder | cap_cmim C1 to C7 per side, 6 ohm rsil in series with C5, composite Rs and RL of 50 ohm to vtl, composite R_CM of 26.9 ohm to VCC, 180 ohm rppd bleeder from vtl to ground, decoupling on vtl | 10.1 mA (bleeder) |
 | alnis_coil | L2, L4 and L6 with their couplings, series loss for Q = 10 at 7.5 GHz, Lc3 and Lc5 towards the taps | model |
 | alnis_outdrv | ten-device pair per side, 15 ohm composite degeneration, split twenty-device tails, 50 ohm composite back-terminations | 2 x 15 mA |
 | alnis_bias | npn mirror at 200 uA with a base-current helper and a capacitor on its collector, diode-fed reference, supply-fed fallback reference with an injection diode into the iref pin, pull-down on vbn | 0.2 mA + 0.5 mA |
 
 Every current sink carries about 0.1 V on its emitter rsil, because one vbn feeds them all at equal
-current density. Each drawn block uses repeated Nx = 1 devices. The terminations Rs, RL, R_CM, the
-bleeder and the back-terminations are rsil in series with rppd, with about a third in rsil,
+current density. Each drawn block uses repeated Nx = 1 devices. The terminations Rs, RL, R_CM and the
+back-terminations are rsil in series with rppd, with about a third in rsil,
 because rsil alone moves by -26% to +41% over the corners (the kit's bcs and wcs spread and TC,
 by hand). The input termination is rsil alone,
-since only the input amplitude depends on it.
+since only the input amplitude depends on it. The bleeder is rppd alone, because a third of rsil
+at the width that its current needs would be 127 um long. Every resistor on a supply or output
+path is as wide as the kit's current ratings need at 105 C, with the input held at the rated
+maximum (the current density records of the output driver and the ladder).
 
-The ladder level is set by R_CM, which carries both pre-driver currents and the bleeder's 7.4 mA.
-The bleeder keeps about 0.2 V across R_CM while the pre-driver is still off at power-up (both
-figures by hand from the schematic's values), so that
+The ladder level is set by R_CM, which carries both pre-driver currents and the bleeder's 10.1 mA
+(about 0.68 V in operation). The bleeder alone keeps about 0.33 V across R_CM while the
+pre-driver is still off at power-up (both at typical, pre-driver power-up note), so that
 the pair's collectors never sit at VCC while its tails already pull its emitters down (pre-driver
 power-up note, which also gives the run without it). The follower sinks take their excess
 voltage in diode-connected devices, which drop one Vbe at any current, so the sinks stay below
@@ -155,10 +158,13 @@ voltage in diode-connected devices, which drop one Vbe at any current, so the si
 
 With iref missing or late, the fallback reference in alnis_bias, fed from VCC through rsil, drives
 vbn through its own helper and feeds part of its current into the iref pin through a diode, so
-that the reference device runs in its active region. It holds the stages at about a third to a
-little over half of their current (row iref_fallback, which also checks that the fallback never takes over).
-Once iref flows, the fallback device asks for more than its feed gives, its node falls about 0.5 V
-below the pin (by hand), its helper and the injection diode turn off and iref alone sets the current. A
+that the reference device runs in its active region. It holds the stages at about a quarter to a
+half of their current (row iref_fallback, which also checks that the fallback never takes over).
+Once iref flows, the fallback device asks for more than its feed gives, its node falls below the
+pin (0.19 V below it at fast_cold, from an operating point of the ac bench, the corner where it
+falls least), its helper and the injection diode turn off and iref alone sets the current. A
+capacitor on the helper's collector holds it while the reference passes from iref to the fallback
+(helper handover note). A
 300 kohm base resistor keeps the fallback device out of saturation in that state, and a 10 kohm
 base resistor does the same for the reference device in the moments before the injection
 reaches it (fallback saturation note).
