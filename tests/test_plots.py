@@ -46,6 +46,15 @@ def write_step(path):
 WRITERS = {"eye": (write_prbs, "prbs"), "ac": (write_ac, "ac"), "step": (write_step, "step")}
 
 
+def assert_refused(code, out, err, kind, raw, png, damage):
+    assert code != 0
+    assert out == ""
+    assert err.startswith(f"alnis.plots {kind}: ")
+    assert str(raw) in err
+    assert {"missing": "no such file", "cut": "truncated", "wrong_sweep": "sweep is needed"}[damage] in err
+    assert not png.exists()
+
+
 @pytest.mark.parametrize("kind", sorted(WRITERS))
 def test_plot(tmp_path, run_plots, run_measure, kind):
     writer, bench = WRITERS[kind]
@@ -87,12 +96,7 @@ def test_bad_raw(tmp_path, run_plots, kind, damage):
 
     code, _, out, err = run_plots(kind, raw, png)
 
-    assert code != 0
-    assert out == ""
-    assert err.startswith(f"alnis.plots {kind}: ")
-    assert str(raw) in err
-    assert {"missing": "no such file", "cut": "truncated", "wrong_sweep": "sweep is needed"}[damage] in err
-    assert not png.exists()
+    assert_refused(code, out, err, kind, raw, png, damage)
 
 
 def test_no_eye(tmp_path, run_plots):
@@ -241,12 +245,7 @@ def test_bad_raw_of_datasheet_curves(tmp_path, run_plots, kind, damage):
 
     code, _, out, err = run_plots(kind, *arguments, png)
 
-    assert code != 0
-    assert out == ""
-    assert err.startswith(f"alnis.plots {kind}: ")
-    assert str(raw) in err
-    assert {"missing": "no such file", "cut": "truncated", "wrong_sweep": "sweep is needed"}[damage] in err
-    assert not png.exists()
+    assert_refused(code, out, err, kind, raw, png, damage)
 
 
 def test_noise_of_ngspice_rc(tmp_path, run_plots):
