@@ -37,36 +37,36 @@ output driver extracted).
      - fallback_pct
    * - iref_absent
      - tt
-     - 1.290
-     - 39.1
+     - 1.243
+     - 36.4
    * - iref_absent
      - slow_hot
-     - 1.187
-     - 29.9
+     - 1.180
+     - 29.3
    * - iref_absent
      - slow_cold
-     - 1.393
-     - 34.1
+     - 1.352
+     - 31.9
    * - iref_absent
      - fast_cold
-     - 1.383
-     - 53.1
+     - 1.352
+     - 47.3
    * - iref_absent
      - fast_hot
-     - 1.362
-     - 43.6
+     - 1.389
+     - 40.5
    * - vce_noiref
      - fast_hot
-     - 1.366
+     - 1.371
      -
    * - vce_noiref_ramp200n
      - fast_cold
-     - 1.333
+     - 1.309
      -
    * - vce_noiref_ramp200n
      - fast_hot
-     - 1.398
+     - 1.399
      -
 
-Every figure lies 100 mV or more below 1.5 V, so the rows that the sign-off runs with rshunt do
-not rest on it. The sign-off options keep rshunt, and only the benches above were run without it.
+Every figure lies 100 mV or more below 1.5 V, the largest being 1.399 V (vce_noiref_ramp200n at
+fast_hot, on the output tails), so the rows that the sign-off runs with rshunt do not rest on it. The sign-off options keep rshunt, and only the benches above were run without it.
