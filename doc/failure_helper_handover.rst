@@ -20,11 +20,19 @@ by 12 um left 1.412 V. It is drawn below the compensation capacitor, its top pla
 chelp track on TopMetal1. With the drawn capacitor, iref_absent at fast_hot read 1.423 V with
 rshunt, the output tails being the largest.
 
+To ground, the capacitor held chelp low while the supply ramped, so the helper saturated, and the
+whole sign-off run on commit 75a75c5 lost vce_edge5 at slow_hot to a timestep too small on xqhelp
+at 17.1 ns. The capacitor now sits across the collector resistor, from chelp to vcc, so chelp
+follows the ramp, and its bottom plate goes up to the vcc track on Metal5. vce_edge5 at slow_hot
+then completes (1.198 V), and iref_absent at fast_hot reads 1.381 V with rshunt and 1.389 V
+without it, vce_noiref_ramp200n 1.398 V without it (``signoff sim``, drawn blocks extracted, the
+reference emitter at 109.5 um).
+
 Runs without rshunt
 -------------------
 
-With the capacitor in place, the fallback feed at 1250 um (fallback feed note) and the larger
-bleeder, the benches of the reference rows were run without rshunt (``signoff sim`` on a copy of
+With the capacitor still to ground, the fallback feed at 1250 um (fallback feed note) and the
+larger bleeder, the benches of the reference rows were run without rshunt (``signoff sim`` on a copy of
 the sign-off configuration whose options leave rshunt out, commit d0025d4, bias block, ladder and
 output driver extracted).
 

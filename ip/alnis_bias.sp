@@ -7,9 +7,9 @@
 * ngspice stops with a timestep too small
 xqref col bref eref vss npn13G2 Nx=1
 xrbref vbn bref vss rppd w=0.5u l=19u b=0
-* 109 um rather than 110 centres the drivers' current in its 27 to 33 ma window over the
+* 109.5 um rather than 110 centres the drivers' current in its 27 to 33 ma window over the
 * crossings of process, supply and temperature
-xrref eref vss vss rsil w=1u l=109u b=0
+xrref eref vss vss rsil w=1u l=109.5u b=0
 
 * collector diode
 * it keeps the reference's vce at one vbe instead of two, at any current, so also while
@@ -22,8 +22,10 @@ xqdref iref iref col vss npn13G2 Nx=1
 xqhelp chelp iref vbn vss npn13G2 Nx=1
 xrhelp vcc chelp vss rppd w=1u l=7.5u b=0
 * the capacitor holds chelp while the reference is handed from iref to the fallback, when both
-* helpers are briefly off and chelp would rise towards vcc (1.47 v of vce at fast_hot)
-xchelp chelp vss cap_cmim w=20u l=20u
+* helpers are briefly off and chelp would rise towards vcc (1.47 v of vce at fast_hot). it sits
+* across rhelp rather than to ground, so that chelp follows a supply ramp: to ground it held the
+* helper in saturation during the ramp, where ngspice stopped with a timestep too small
+xchelp chelp vcc cap_cmim w=20u l=20u
 
 * fallback reference, fed from the supply
 * it holds the stages at about a quarter to a half of their current while iref is late or missing,

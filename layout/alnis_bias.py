@@ -24,7 +24,7 @@ NPN_GDS = os.path.join(PDK, "libs.ref", "sg13g2_pr", "gds", "sg13g2_pr.gds")
 # 1 um width, and in simulation every inner node of the base resistor leaks through rshunt,
 # which moved the fallback current by about 10%
 EMITTER_RSIL = (1.0, 110.0)
-REF_EMITTER_RSIL = (1.0, 109.0)
+REF_EMITTER_RSIL = (1.0, 109.5)
 BASE_RHIGH = (0.5, 110.0)
 FEED_RSIL = (1.0, 1250.0, 10)
 REF_BASE_RPPD = (0.5, 19.0)
@@ -40,6 +40,7 @@ DIODE_Y = 7.6
 BAND_TOP = -5.0
 FEED_TOP = 10.5
 FEED_LEFT = 23.0
+VCC_Y = 13.0
 RSIL_PITCH = 2.0
 TRACK = 0.8
 RING_METAL = 3.0
@@ -298,7 +299,7 @@ via(pull_centre, tab_y, "Metal1", "Metal5", 3, 2)
 box("Metal1", pull_foot[0], tab_y - 0.4, pull_foot[2], pull_foot[3])
 
 # helper collector capacitor below the compensation capacitor, its top plate up to chelp on
-# topmetal1 between the reference diode and the reference
+# topmetal1 between the reference diode and the reference, its bottom plate up to vcc on metal5
 helper_cap_top = cap_bottom - 3.0
 helper_cap_bottom = helper_cap_top - HELPER_CAP_SIDE
 pcell("cmim", {"w": um(HELPER_CAP_SIDE), "l": um(HELPER_CAP_SIDE)}, cap_left, helper_cap_bottom)
@@ -306,6 +307,8 @@ chelp_stack_x = x_ref - 5.0
 via(chelp_stack_x, chelp_y, "Metal3", "TopMetal1")
 box("TopMetal1", chelp_stack_x - STACK_TOP, helper_cap_top - 2.5, chelp_stack_x + STACK_TOP,
     chelp_y + STACK_TOP)
+helper_vcc_x = x_ref - 2.0
+box("Metal5", helper_vcc_x - 0.6, helper_cap_top - 2.0, helper_vcc_x + 0.6, VCC_Y + 0.5)
 
 # fb: diode collector down to the fallback helper's base, and up to the feed resistor
 x, y = row["dfb"]
@@ -325,12 +328,14 @@ via(feed_x, fb_y, "Metal1", "Metal3")
 box("Metal3", fb_x - 0.35, fb_y - TRACK / 2, feed_x + 0.35, fb_y + TRACK / 2)
 
 # vcc track along the top, helper resistor to the far end of the feed
-vcc_y = 13.0
+vcc_y = VCC_Y
 pad_to(helper_top, vcc_y)
 via(helper_centre, vcc_y, "Metal1", "Metal3")
 vcc_x = pad_to(end, vcc_y)
 via(vcc_x, vcc_y, "Metal1", "Metal3")
 box("Metal3", helper_centre - 0.35, vcc_y - TRACK / 2, vcc_x + 0.35, vcc_y + TRACK / 2)
+via(helper_vcc_x, vcc_y, "Metal3", "Metal5")
+box("Metal3", helper_vcc_x - 0.35, vcc_y - TRACK / 2, helper_centre + 0.35, vcc_y + TRACK / 2)
 label("Metal3", "vcc", (helper_centre + vcc_x) / 2, vcc_y)
 
 # substrate tie ring on vss
@@ -358,10 +363,9 @@ label("Metal1", "vss", (ring_left + ring_right) / 2, ring_bottom - RING_METAL / 
 # vss returns: emitter resistors, capacitor bottom plate
 for end in emitter_ends.values():
     box("Metal1", end[0], ring_bottom, end[2], end[3])
-for bottom, side in ((cap_bottom, CAP_SIDE), (helper_cap_bottom, HELPER_CAP_SIDE)):
-    box("Metal5", ring_left, bottom + 1.0, cap_left, bottom + side - 2.0)
-    for y in (bottom + 2.0, bottom + 4.5, bottom + 7.0):
-        via(ring_left + RING_METAL / 2, y, "Metal1", "Metal5", 3, 2)
+box("Metal5", ring_left, cap_bottom + 1.0, cap_left, cap_top - 2.0)
+for y in (cap_bottom + 2.0, cap_bottom + 4.5, cap_bottom + 7.0):
+    via(ring_left + RING_METAL / 2, y, "Metal1", "Metal5", 3, 2)
 
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
 layout.write(GDS)
