@@ -222,9 +222,10 @@ in the README's table.
      - Without rshunt in the options, iref_absent read 1.468 V at fast_hot on the base-current
        helper, 5 ns into the removal of iref, when both helpers are briefly off.
      - thin margin, hidden by a simulation option
-     - A 20 um by 20 um capacitor holds the helper's collector. iref_absent then read 1.423 V with
-       rshunt at fast_hot, the output tails being the largest (helper handover note, with the runs
-       without rshunt at every corner).
+     - A 20 um by 20 um capacitor across the helper's collector resistor holds chelp. Put to
+       ground first, it saturated the helper on the supply ramp, and vce_edge5 at slow_hot stopped
+       with a timestep too small, so it sits on vcc. iref_absent reads 1.381 V with rshunt and
+       1.389 V without it at fast_hot (helper handover note, with the runs without rshunt).
      - row iref_absent_vce
    * - DC2
      - vce_noiref_ramp200n read 1.450 V at fast_hot on the output tails, whose Vce rises as the
@@ -239,15 +240,19 @@ in the README's table.
      - At the crossings of slow transistors with fast passives the eye at 300 mVppd at the pins
        read 386.9 mV (sx_cold) and 395.8 mV (sx_hot).
      - row missed at a crossing
-     - The pre-driver's degeneration is 37 ohm instead of 40 ohm (0.6 dB). prbs_min reads
-       409.1 mV at sx_cold and hd3 -42.3 dBc there, hd3 -43.8 dBc at fast_hot and noise
-       436.9 uVrms at slow_hot.
+     - The pre-driver's degeneration is 37 ohm instead of 40 ohm (0.6 dB). The crossing run on
+       commit 64815ee reads prbs_min 402.7 mV at sx_cold and 414.2 mV at sx_hot, and hd3
+       -41.3 dBc at sx_cold (crossings record).
      - make crossings, rows eye_min, hd3, noise
    * - DC4
      - The bias block's driver current read 33.06 mA at fx_hot against its 27 to 33 mA row.
      - row missed at a crossing
-     - The reference's emitter rsil is 109 um instead of 110 um. The mirror bench reads 32.75 mA
-       at fx_hot and 27.71 mA at sx_cold.
+     - The reference's emitter rsil is 109.5 um instead of 110 um. With 109 um the mirror bench
+       read 32.75 mA at fx_hot and, once the fallback feed was back at 1250 um, 26.96 mA at
+       sx_cold. With 109.5 um the crossing run on commit 64815ee reads 32.85 mA and 27.08 mA,
+       inside the window by 0.15 and 0.08 mA. The spread over the crossings (about 19%) takes nearly the whole window, because the
+       reference runs at a quarter of the sinks' current density and its Vbe gap over the emitter
+       rsil moves with the rsil corner.
      - make crossings, row idrv of the bias block
    * - DC5
      - vce_edge5 read 1.462 V at slow_cold on the pre-driver pair during the supply ramp, 38 mV

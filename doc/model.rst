@@ -87,9 +87,9 @@ Coupling zeros
 
 The negative mutual inductance in the tap branches puts a real zero pair into Z(s). With Lc3 and
 Lc5 in place the branches keep only the alternate coupling M26. The fit then finds the pair at
-+20.8 and -17.9 GHz at typical, with the notch of the alternate coupling at 26.1 GHz, 2.5 GHz left
-of the axis (the make touchstone run below). Without Lc3 and Lc5 it finds +16.3 and -14.3 GHz and
-a notch at 63.0 GHz (the fault runs below).
++20.9 and -18.0 GHz at typical, with the notch of the alternate coupling at 26.3 GHz, 2.5 GHz left
+of the axis (the make touchstone run below). Without Lc3 and Lc5 it found +16.3 and -14.3 GHz and
+a notch at 63.0 GHz (the fault runs below, on commit 313789d).
 
 A nodal analysis of the ideal ladder, which contains no fitted element, places the pair where the
 fit does. ``python3 tools/ladder_zeros.py`` builds it from the element values in ``ip/``, with
@@ -103,7 +103,7 @@ undershoot of the ladder's own step grows about threefold.
 Fit errors and agreement
 ------------------------
 
-The figures below are from ``make touchstone`` on commit 313789d (the model bench at each corner,
+The figures below are from ``make touchstone`` on commit 64815ee (the model bench at each corner,
 extracted drawn blocks), and they come from the model except rise_transistor_ps, which is the
 transistor step of the same run.
 
@@ -119,39 +119,39 @@ transistor step of the same run.
      - notch (GHz)
    * - tt
      - 0.0001%
-     - 0.006%
-     - 0.05%
+     - 0.017%
+     - 0.10%
      - 0.012%
-     - +20.79, -17.86
-     - 26.11
+     - +20.95, -18.01
+     - 26.29
    * - slow_hot
      - 0.0000%
-     - 0.011%
-     - 0.14%
-     - 0.073%
-     - +20.31, -16.52
-     - 24.97
+     - 0.022%
+     - 0.21%
+     - 0.082%
+     - +20.46, -16.68
+     - 25.15
    * - slow_cold
      - 0.0001%
-     - 0.023%
-     - 0.07%
+     - 0.020%
+     - 0.13%
      - 0.011%
-     - +19.80, -17.12
-     - 24.94
+     - +19.95, -17.27
+     - 25.12
    * - fast_cold
      - 0.0002%
-     - 0.009%
-     - 0.11%
-     - 0.018%
-     - +21.55, -18.83
-     - 27.44
+     - 0.012%
+     - 0.07%
+     - 0.019%
+     - +21.72, -18.87
+     - 27.63
    * - fast_hot
      - 0.0001%
-     - 0.003%
-     - 0.06%
+     - 0.014%
+     - 0.08%
      - 0.010%
-     - +22.00, -18.63
-     - 27.46
+     - +22.17, -18.78
+     - 27.65
 
 .. list-table::
    :header-rows: 1
@@ -165,61 +165,61 @@ transistor step of the same run.
      - ladder_undershoot_pct
      - bench time
    * - tt
-     - 33.93
-     - 33.53
-     - 1.19
-     - 634.2
-     - 98.58
+     - 33.80
+     - 33.38
+     - 1.23
+     - 668.7
+     - 98.63
      - 1.32
-     - 29 s
+     - 27 s
    * - slow_hot
-     - 38.85
-     - 38.69
-     - 0.42
-     - 672.4
-     - 95.45
+     - 38.66
+     - 38.51
+     - 0.40
+     - 712.0
+     - 95.52
      - 1.15
-     - 122 s
+     - 71 s
    * - slow_cold
-     - 35.79
-     - 35.36
-     - 1.21
-     - 573.6
-     - 97.65
+     - 35.63
+     - 35.19
+     - 1.24
+     - 606.1
+     - 97.69
      - 1.29
-     - 26 s
+     - 21 s
    * - fast_cold
-     - 31.01
-     - 30.46
-     - 1.79
-     - 571.9
-     - 97.82
+     - 30.95
+     - 30.37
+     - 1.87
+     - 598.9
+     - 97.73
      - 1.45
-     - 65 s
+     - 37 s
    * - fast_hot
-     - 32.37
-     - 32.03
-     - 1.07
-     - 681.0
-     - 98.98
+     - 32.27
+     - 31.89
+     - 1.15
+     - 715.6
+     - 98.91
      - 1.34
-     - 131 s
+     - 67 s
 
-The bench time is the two ngspice runs on one thread, with other simulations sharing the machine.
-The hot corners take longest, mostly in the operating point of the three copies.
+The bench time is the four ngspice runs and the fit on one thread, with other simulations sharing
+the machine. The hot corners take longest, mostly in their operating points.
 
-At typical the transistor prbs bench (``signoff sim signoff/alnis.toml prbs --corner tt`` on the
-same commit) reads 623.4 mV of eye in 637.2 mVppd of swing (97.83%), and the model 634.2 mV in
-643.3 mVppd (98.58%). The model's noise_uvrms at typical reads 391.7 uVrms in the same run, and
-the noise row 391.6 uVrms in the run of the README's results table (section Results), on the same
-circuits. Both integrate a ``.noise`` density of the channel from 10 MHz to 10 GHz.
+At typical the transistor prbs bench (``signoff sim signoff/alnis.toml prbs --corner tt``, run by
+make datasheet on the same commit) reads 656.0 mV of eye in 670.3 mVppd of swing (97.86%), and the
+model 668.7 mV in 678.0 mVppd (98.63%). The model's noise_uvrms at typical reads 398.6 uVrms in
+the make touchstone run, and the noise row 398.5 uVrms in the run of the README's results table
+(section Results), on the same circuits. Both integrate a ``.noise`` density of the channel from 10 MHz to 10 GHz.
 
 The self-heating doublet is modelled. Fitting from 100 kHz puts one pole and zero pair near
 14 MHz into G(s), Z(s) and A(s), and between 100 kHz and 100 MHz the fitted A(s) rises by 0.31 dB
 and G(s) by 0.19 dB (the tt fit of the make touchstone run). One time constant stands in for the
 devices' spread of thermal time constants. The slow tail of a long held level (about 4% over
 20 ns on the transistors, in Thermal tail and the gain reference) is therefore carried only in
-its sum. On the PRBS7 eye the model reads 10.8 mV (1.7% of the swing) above the transistors at
+its sum. On the PRBS7 eye the model reads 12.7 mV (1.9% of the swing) above the transistors at
 typical, and this difference bounds what the single time constant and the parts listed at the end
 cost there.
 
@@ -237,7 +237,8 @@ the fault the model's step of the whole channel with those edges (undershoot_mod
 The fault compensation_missing (``tests/faults/compensation_missing.patch``) removes Lc3 and Lc5
 and their loss from ``ip/alnis_coil.sp``. For the table below it was applied to a copy of the
 project at commit 313789d, and ``signoff sim signoff/alnis.toml model --corner CORNER`` was run
-there at each corner. Every figure is from the model.
+there at each corner. Every figure is from the model. The faults check of ``signoff run signoff/alnis.toml`` on
+commit 64815ee applied the same patch to a copy and caught it on model_undershoot.
 
 .. list-table::
    :header-rows: 1
@@ -287,7 +288,7 @@ Long records
 10 Gb/s from an 800 mVppd source with 20 ps edges, the model's noise added from seed 20, the first
 period left out. It also writes the one-sided output spectrum of the second PRBS15 period
 (``build/model_records_CORNER/prbs15_spectrum.csv``) and runs a 1 GHz tone sized to 600 mVppd out.
-The figures below are from ``make model-eyes`` at tt on commit 313789d, and all come from the model.
+The figures below are from ``make model-eyes`` at tt on commit 64815ee, and all come from the model.
 
 .. list-table::
    :header-rows: 1
@@ -295,24 +296,24 @@ The figures below are from ``make model-eyes`` at tt on commit 313789d, and all 
    * - record
      - figure
    * - PRBS7 eye
-     - 634.2 mV in 643.3 mVppd (98.58%)
+     - 668.7 mV in 678.0 mVppd (98.63%)
    * - PRBS15 eye
-     - 631.4 mV in 644.6 mVppd (97.95%)
+     - 665.7 mV in 679.3 mVppd (98.00%)
    * - output spectrum at 1 GHz
-     - -77.1 dBm/Hz (into 1 ohm)
+     - -76.6 dBm/Hz (into 1 ohm)
    * - spectrum at 5, 7.5 and 20 GHz, against 1 GHz
-     - -5.3, -13.8 and -66.2 dB
+     - -5.3, -13.8 and -66.8 dB
    * - spectrum from 25 to 40 GHz
-     - -143.7 dBm/Hz, the noise floor
+     - -144.0 dBm/Hz, the noise floor
    * - HD3 of a 1 GHz tone at 596 mVppd out
-     - -53.4 dBc
+     - -53.3 dBc
 
 ``make touchstone`` runs the model bench at the five corners and collects
 ``build/touchstone/alnis_CORNER.s2p``, written with scikit-rf in real and imaginary form with a
 100 ohm differential reference at both ports. S21 is twice the model's small-signal output over
 the source EMF, S11 comes from the fitted input impedance and S22 from the fitted output
 impedance. S12 is zero because the model is unilateral. The figures below are read back from those
-files by ``python3 -m alnis.records touchstone`` (commit 313789d), and all come from the model.
+files by ``python3 -m alnis.records touchstone`` (commit 64815ee), and all come from the model.
 
 .. list-table::
    :header-rows: 1
@@ -323,37 +324,37 @@ files by ``python3 -m alnis.records touchstone`` (commit 313789d), and all come 
      - attenuation at 20 GHz
      - return loss to 7.5 GHz
    * - tt
-     - 3.86 dB
-     - 7.70 GHz
-     - 22.8 dB
-     - 15.79 dB
+     - 4.31 dB
+     - 7.71 GHz
+     - 22.4 dB
+     - 14.77 dB
    * - slow_hot
-     - 5.17 dB
+     - 5.66 dB
      - 6.89 GHz
-     - 26.8 dB
-     - 14.34 dB
+     - 26.5 dB
+     - 13.18 dB
    * - slow_cold
-     - 3.11 dB
-     - 7.46 GHz
-     - 25.8 dB
-     - 15.58 dB
+     - 3.59 dB
+     - 7.48 GHz
+     - 25.3 dB
+     - 14.56 dB
    * - fast_cold
-     - 2.66 dB
-     - 8.31 GHz
-     - 19.0 dB
-     - 15.33 dB
+     - 3.06 dB
+     - 8.32 GHz
+     - 18.6 dB
+     - 14.49 dB
    * - fast_hot
-     - 4.48 dB
+     - 4.91 dB
      - 7.89 GHz
-     - 20.2 dB
-     - 15.92 dB
+     - 19.8 dB
+     - 14.78 dB
 
 What the model leaves out
 -------------------------
 
 * The input buffer and pre-driver are linear in the model. Their compression is about as large
-  as the output driver's, so the model's HD3 (-53.4 dBc at typical) reads about 6 dB better than
-  the transistor hd3 bench (-47.3 dBc, row hd3 in the README, section Results). Its swing at
+  as the output driver's, so the model's HD3 (-53.3 dBc at typical) reads about 6 dB better than
+  the transistor hd3 bench (-46.9 dBc, row hd3 in the README, section Results). Its swing at
   800 mVppd is about 1% larger than on the transistors.
 * The pre-driver is taken as an ideal Norton source into the ladder, so the ladder's voltage does
   not act back on its input through the collector-base capacitance.
