@@ -13,9 +13,11 @@ def uneven_time(stop, smallest, largest, seed=1):
 
 def bessel_step(order=7, cutoff=7e9):
     """Unit step response of an analog Bessel filter (-3 dB at cutoff) as a function of time."""
-    numerator, denominator = signal.bessel(order, 2 * np.pi * cutoff, analog=True, norm="mag")
+    # designed at 1 rad/s and run on a scaled time axis, because the coefficients at 2 pi 7 GHz
+    # span some 70 decades and scipy 1.18 returns nan for them
+    numerator, denominator = signal.bessel(order, 1.0, analog=True, norm="mag")
     grid = np.arange(0.0, 3e-9, 0.02e-12)
-    _, response = signal.step((numerator, denominator), T=grid)
+    _, response = signal.step((numerator, denominator), T=grid * 2 * np.pi * cutoff)
 
     def step(time):
         return np.interp(time, grid, response, left=0.0, right=1.0)
