@@ -30,8 +30,9 @@ let ladder_drop_v = v(vcc) - (v(xdut.a1p) + v(xdut.a1n))/2
 let predrv_vce_v = (v(xdut.a1p) - v(xdut.xpredrv.ep) + v(xdut.a1n) - v(xdut.xpredrv.en))/2
 let predrv_vbe_v = (v(xdut.fp) - v(xdut.xpredrv.ep) + v(xdut.fn) - v(xdut.xpredrv.en))/2
 let supply_ma = -1000*i(vcc)
+let injection_v = v(xdut.xbias.fb) - v(xdut.xbias.col)
 let rterm_ohm = 1000*v(tc)
 let rsil_ohm = 1000*v(ts)
-print out_drop_v iref_pin_v ladder_drop_v predrv_vce_v predrv_vbe_v supply_ma rterm_ohm rsil_ohm
+print out_drop_v iref_pin_v ladder_drop_v predrv_vce_v predrv_vbe_v supply_ma injection_v rterm_ohm rsil_ohm
 .endc
 .end

@@ -283,3 +283,12 @@ in the README's table.
      - R_CM and the bleeder resized (DC5) with 36 um and 15 um heads. The terminations are
        widened (ladder current density record).
      - ladder configuration
+   * - DC9
+     - vce_noiref_edge5 stopped at fast_cold with a timestep too small on the reference device,
+       which ran with 0.05 V of Vce with iref absent because the injection reached its collector
+       through the reference diode.
+     - run without a figure
+     - The injection diode feeds the reference collector directly, so the reference keeps 0.86 V of
+       Vce with iref absent. The three placements of the helper capacitor tried before are in the
+       helper handover note (reference injection note).
+     - rows vce_noiref_edge5, iref_fallback, iref_absent_vce

@@ -45,11 +45,14 @@ xqdfb fb fb cfb vss npn13G2 Nx=1
 xrfb vcc fb vss rsil w=1u l=1250u b=0
 xqhfb chelp fb vbn vss npn13G2 Nx=1
 
-* injection diode from the fallback into the iref pin
-* with iref absent it feeds part of the fallback current to xqref's collector, so the reference
-* runs in its active region instead of saturating with no collector current. with iref flowing,
-* fb sits about 0.5 v below the pin and the diode is off
-xqinj fb fb iref vss npn13G2 Nx=1
+* injection diode from the fallback into the reference collector
+* with iref absent it feeds part of the fallback current to xqref, so the reference runs in its
+* active region instead of saturating with no collector current. it goes to col rather than to
+* the iref pin because through xqdref as well it left col two vbe below fb, about 50 mv above
+* eref, and at fast_cold ngspice then stopped on xqref with a timestep too small. with iref
+* flowing, fb sits 0.25 v (fast_hot) to 0.65 v (fast_cold) above col, 0.18 v or more below the
+* diode's vbe at 90 ua, so it takes well under 0.1 ua from the mirror
+xqinj fb fb col vss npn13G2 Nx=1
 
 * pull-down, about 0.3 ma
 * the helpers' standing load, which keeps their loop fast

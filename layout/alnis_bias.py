@@ -174,21 +174,20 @@ via(cap_stack_x, -1.14, "Metal1", "TopMetal1", 4, 4)
 box("Metal1", cap_stack_x, -1.7, x_dref - 0.975, -1.02)
 label("Metal1", "iref", (x_help + x_dref) / 2, -1.36)
 
-# iref from the injection diode's emitter over the row to the reference diode
-iref_y = 5.0
-x, y = row["inj"]
-box("Metal2", x - 0.3, iref_y, x + 0.3, y - 0.7)
-via(x, iref_y, "Metal2", "Metal3")
-box("Metal1", x_dref - 0.925, 1.01, x_dref - 0.1, 2.25)
-via(x_dref - 0.5, 1.9, "Metal1", "Metal2")
-box("Metal2", x_dref - 0.85, 1.59, x_dref - 0.15, iref_y)
-via(x_dref - 0.5, iref_y, "Metal2", "Metal3")
-box("Metal3", x_dref - 0.85, iref_y - TRACK / 2, x + 0.35, iref_y + TRACK / 2)
-
 # col: reference diode emitter over to the reference collector
-box("Metal2", x_dref + 0.5, -0.3, (x_dref + x_ref) / 2 + 0.3, 0.3)
-box("Metal2", (x_dref + x_ref) / 2 - 0.3, -0.3, (x_dref + x_ref) / 2 + 0.3, 2.2)
-box("Metal2", (x_dref + x_ref) / 2 - 0.3, 1.6, x_ref - 0.15, 2.2)
+col_x = (x_dref + x_ref) / 2
+box("Metal2", x_dref + 0.5, -0.3, col_x + 0.3, 0.3)
+box("Metal2", col_x - 0.3, -0.3, col_x + 0.3, 2.2)
+box("Metal2", col_x - 0.3, 1.6, x_ref - 0.15, 2.2)
+
+# col from the injection diode's emitter, over the row on metal3
+inj_y = 5.0
+x, y = row["inj"]
+box("Metal2", x - 0.3, inj_y, x + 0.3, y - 0.7)
+via(x, inj_y, "Metal2", "Metal3")
+box("Metal2", col_x - 0.3, 1.6, col_x + 0.3, inj_y)
+via(col_x, inj_y, "Metal2", "Metal3")
+box("Metal3", col_x - 0.35, inj_y - TRACK / 2, x + 0.35, inj_y + TRACK / 2)
 
 # collector taps on the left half for col and cfb, on the right half for chelp
 for name in ("ref", "fb"):

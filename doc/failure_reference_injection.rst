@@ -1,0 +1,21 @@
+Reference collector two Vbe below the fallback
+==============================================
+
+With iref absent, the injection diode fed the fallback's current into the iref pin, and from there
+through the reference diode xqdref to the collector of xqref. That put col two Vbe below the
+fallback node fb, while fb itself sits two Vbe and the reference's emitter drop above ground, so
+xqref ran with little more than its emitter drop across it. At fast_cold it read 0.05 V of Vce
+(col 0.10 V, eref 0.05 V, at the end of the 20 ns supply ramp), and the vce_noiref_edge5 bench
+stopped there with a timestep too small on xqref at 20.4 ns. The bench had completed before the
+bleeder of the ladder grew to 180 ohm, and the three helper capacitor variants of the helper
+handover note each moved the stall to another run rather than removing it.
+
+The injection diode now feeds col directly, one Vbe below fb. With iref absent xqref runs with
+0.86 V of Vce at fast_cold, and vce_noiref_edge5 completed there with 1.322 V
+(``signoff sim signoff/alnis.toml vce_noiref_edge5 --corner fast_cold``, bias block extracted,
+on the change that made it). The reference's current with iref absent is unchanged (eref 0.052 V
+at fast_cold in both cases), so the fallback holds the stages where it did. With iref flowing the
+diode is left with 0.25 V at fast_hot to 0.65 V at fast_cold across it (``injection_v`` of the
+levels bench), which is 0.18 V or more below its Vbe at 90 uA, so the mirror's current is not
+moved by it. The iref pin, when nothing drives it, now floats near ground instead of sitting one
+Vbe above col.

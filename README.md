@@ -142,7 +142,7 @@ to 471 mVppd there.
 | alnis_ladder | cap_cmim C1 to C7 per side, 6 ohm rsil in series with C5, composite Rs and RL of 50 ohm to vtl, composite R_CM of 26.9 ohm to VCC, 180 ohm rppd bleeder from vtl to ground, decoupling on vtl | 10.1 mA (bleeder) |
 | alnis_coil | L2, L4 and L6 with their couplings, series loss for Q = 10 at 7.5 GHz, Lc3 and Lc5 towards the taps | model |
 | alnis_outdrv | ten-device pair per side, 15 ohm composite degeneration, split twenty-device tails, 50 ohm composite back-terminations | 2 x 15 mA |
-| alnis_bias | npn mirror at 200 uA with a base-current helper and a capacitor across its collector resistor, diode-fed reference, supply-fed fallback reference with an injection diode into the iref pin, pull-down on vbn | 0.2 mA + 0.5 mA |
+| alnis_bias | npn mirror at 200 uA with a base-current helper and a capacitor across its collector resistor, diode-fed reference, supply-fed fallback reference with an injection diode into the reference collector, pull-down on vbn | 0.2 mA + 0.5 mA |
 
 Every current sink carries about 0.1 V on its emitter rsil, because one vbn feeds them all at equal
 current density. Each drawn block uses repeated Nx = 1 devices. The terminations Rs, RL, R_CM and the
@@ -163,16 +163,16 @@ voltage in diode-connected devices, which drop one Vbe at any current, so the si
 1.5 V when the stages run on the fallback reference at the hot, high-supply corner.
 
 With iref missing or late, the fallback reference in alnis_bias, fed from VCC through rsil, drives
-vbn through its own helper and feeds part of its current into the iref pin through a diode, so
-that the reference device runs in its active region. It holds the stages at about a quarter to a
-half of their current (row iref_fallback, which also checks that the fallback never takes over).
-Once iref flows, the fallback device asks for more than its feed gives, its node falls below the
-pin (0.19 V below it at fast_cold, from an operating point of the ac bench, the corner where it
-falls least), its helper and the injection diode turn off and iref alone sets the current. A
-capacitor across the helper's collector resistor holds its collector while the reference passes from iref to the fallback
-(helper handover note). A
-300 kohm base resistor keeps the fallback device out of saturation in that state, and a 10 kohm
-base resistor does the same for the reference device in the moments before the injection
+vbn through its own helper and feeds part of its current into the reference device's collector
+through a diode, so that the reference device runs in its active region. It holds the stages at
+about a quarter to a half of their current (row iref_fallback, which also checks that the fallback
+never takes over). Once iref flows, the fallback device asks for more than its feed gives and its
+node falls, so its helper turns off and iref alone sets the current. The injection diode is then
+left with 0.25 V (fast_hot) to 0.65 V (fast_cold) across it, from an operating point with 200 uA
+in iref, and takes well under 0.1 uA. A capacitor across the helper's collector resistor holds its
+collector while the reference passes from iref to the fallback (helper handover note). A 300 kohm
+base resistor keeps the fallback device out of saturation in that state, and a 10 kohm base
+resistor does the same for the reference device in the moments before the injection
 reaches it (fallback saturation note).
 
 ## Coil model
