@@ -873,7 +873,8 @@ tail from this current. A 10% step of iref moves the output tails with an oversh
 If iref is absent, late or removed, a fallback reference in alnis_bias, fed from VCC through
 rsil, holds the supply current at 30 to 49% of its value with iref (row iref_fallback), and no
 npn13G2 exceeds 1.5 V (rows iref_absent_vce and vce_noiref). Once iref flows, the fallback turns
-itself off and iref alone sets the current. ``benches/iref_absent.sp`` brings the supply up in 20 ns with iref
+itself off and iref alone sets the current. An open iref pin settles near ground (0.06 V at
+fast_cold, reference injection note), because the reference diode then carries no current. ``benches/iref_absent.sp`` brings the supply up in 20 ns with iref
 absent, turns iref on from 80 to 85 ns and removes it from 125 to 130 ns. The channel's
 transmission figures are characterised with iref present only. On the fallback the output is
 not specified.

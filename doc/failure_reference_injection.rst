@@ -18,4 +18,5 @@ at fast_cold in both cases), so the fallback holds the stages where it did. With
 diode is left with 0.25 V at fast_hot to 0.65 V at fast_cold across it (``injection_v`` of the
 levels bench), which is 0.18 V or more below its Vbe at 90 uA, so the mirror's current is not
 moved by it. The iref pin, when nothing drives it, now floats near ground instead of sitting one
-Vbe above col.
+Vbe above col. The node voltages above come from that bench's deck at fast_cold, before and after
+the change, run once more by ngspice with the bias block's nodes written to a raw file (0.06 V on the open pin at 35 ns).
