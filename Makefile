@@ -96,7 +96,7 @@ offset-split: build
 RUN ?= build/signoff/alnis
 HD3_SWINGS ?= 0.2,0.4,0.6,0.8,1.0
 datasheet: build
-	for bench in ac step prbs noise rl; do \
+	for bench in ac step prbs noise rl model; do \
 	  signoff sim signoff/alnis.toml $$bench --corner tt --out build/datasheet_$$bench || exit 1; \
 	done
 	signoff sim -j 2 signoff/datasheet/alnis_datasheet.toml hd3_swing --corner tt --at vout=$(HD3_SWINGS) \

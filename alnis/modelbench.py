@@ -7,6 +7,7 @@ import re
 import subprocess
 import sys
 import time as clock
+import zipfile
 from pathlib import Path
 
 import numpy as np
@@ -273,7 +274,7 @@ def load(path):
         channel = Channel(fits["front"], fits["ladder"], data["compression"], fits["driver"],
                           data["noise_frequency"], data["noise_density"])
         corner = str(data["corner"])
-    except (OSError, KeyError, ValueError) as error:
+    except (OSError, EOFError, KeyError, ValueError, zipfile.BadZipFile) as error:
         raise ModelError(f"{path}: unreadable model ({type(error).__name__}: {error})") from error
     return channel, fits, corner
 

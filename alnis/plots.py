@@ -1,4 +1,4 @@
-"""Plots of the ALNIS testbenches from their ngspice raw files."""
+"""Plots of the ALNIS testbenches from their ngspice raw files, and of the channel model's eye."""
 
 import argparse
 import math
@@ -10,8 +10,9 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.collections import LineCollection
 from matplotlib.figure import Figure
 
-from alnis import measure, rawfile
+from alnis import measure, modelbench, rawfile
 from alnis.measure import MeasureError
+from alnis.model import ModelError
 from alnis.rawfile import RawFileError
 
 SIZE = (6.0, 4.0)
@@ -59,7 +60,7 @@ def _crossing_phase(time, output, ui, skip):
     return (angle % (2 * np.pi)) / (2 * np.pi) * ui
 
 
-def plot_eye(time, output, png, ui=100e-12, skip=5e-9):
+def plot_eye(time, output, png, ui=100e-12, skip=5e-9, label=""):
     time, output = measure._unique_time(np.asarray(time, dtype=float), np.asarray(output, dtype=float))
     figures = _checked(measure.eye_figures(time, output, ui=ui, skip=skip))
 
@@ -81,11 +82,17 @@ def plot_eye(time, output, png, ui=100e-12, skip=5e-9):
     axes.set_xlabel("time (ps)")
     axes.set_ylabel("v(outp) - v(outn) (mV)")
     axes.set_title(
-        f"eye {figures['eye_mv']:.0f} mV, swing {figures['swing_mvppd']:.0f} mVppd ({figures['eye_pct']:.1f} %)",
+        f"{label}eye {figures['eye_mv']:.0f} mV, swing {figures['swing_mvppd']:.0f} mVppd ({figures['eye_pct']:.1f} %)",
         fontsize=10,
     )
     _save(figure, png)
     return figures
+
+
+def plot_model_eye(channel, png, ui=100e-12, skip_bits=127):
+    # the model bench's own pattern and noise seed, so the title repeats its eye_mv and swing_mvppd
+    time, output, _ = channel.eye(7, modelbench.EYE_BITS, ui=ui, skip_bits=skip_bits, seed=modelbench.NOISE_SEED)
+    return plot_eye(time, output, png, ui=ui, skip=skip_bits * ui, label="model, ")
 
 
 # ac
@@ -261,7 +268,15 @@ def _one(arguments):
 
 def _eye(arguments):
     time, (outp, outn) = rawfile.read(_one(arguments), ["v(outp)", "v(outn)"], axis="time")
-    return plot_eye(time, outp - outn, arguments.png, ui=arguments.ui, skip=arguments.skip)
+    skip = 5e-9 if arguments.skip is None else arguments.skip
+    return plot_eye(time, outp - outn, arguments.png, ui=arguments.ui, skip=skip)
+
+
+def _model_eye(arguments):
+    if arguments.skip is not None:
+        raise MeasureError("model_eye leaves out the first PRBS7 period as the model bench does, and takes no --skip")
+    channel, _, _ = modelbench.load(_one(arguments))
+    return plot_model_eye(channel, arguments.png, ui=arguments.ui)
 
 
 def _gain(path):
@@ -306,26 +321,26 @@ def _hd3_swing(arguments):
 
 
 KINDS = {"eye": _eye, "ac": _ac, "step": _step, "gain_delay": _gain_delay, "noise": _noise, "rl": _rl,
-         "hd3_swing": _hd3_swing}
+         "hd3_swing": _hd3_swing, "model_eye": _model_eye}
 
 
 def _parser():
     parser = argparse.ArgumentParser(prog="python3 -m alnis.plots", description=__doc__.splitlines()[0])
     parser.add_argument("kind", choices=sorted(KINDS), help="plot to draw")
-    parser.add_argument("raw", nargs="+", help="ngspice raw file, one per swing for hd3_swing")
+    parser.add_argument("raw", nargs="+", help="ngspice raw file, one per swing for hd3_swing, model.npz for model_eye")
     parser.add_argument("png", help="PNG file to write")
     parser.add_argument("--ui", type=float, default=100e-12, help="eye unit interval, s")
-    parser.add_argument("--skip", type=float, default=5e-9, help="eye start-up time left out, s")
+    parser.add_argument("--skip", type=float, help="eye start-up time left out, s (5 ns by default)")
     return parser
 
 
 def main(argv=None):
     arguments = _parser().parse_args(argv)
     try:
-        if arguments.ui <= 0 or arguments.skip < 0:
+        if arguments.ui <= 0 or arguments.skip is not None and arguments.skip < 0:
             raise MeasureError("--ui must be positive and --skip not negative")
         figures = KINDS[arguments.kind](arguments)
-    except (RawFileError, OSError) as error:
+    except (RawFileError, ModelError, OSError) as error:
         print(f"alnis.plots {arguments.kind}: {error}", file=sys.stderr)
         return 1
     except MeasureError as error:

@@ -265,3 +265,74 @@ def test_noise_of_ngspice_rc(tmp_path, run_plots):
     power = white / (2 * np.pi * tau) * (np.arctan(2 * np.pi * 10e9 * tau) - np.arctan(2 * np.pi * 10e6 * tau))
     assert figures["density_1g_nv"] == pytest.approx(1e9 * density, rel=1e-3)
     assert figures["vn_uvrms"] == pytest.approx(1e6 * np.sqrt(power), rel=2e-3)
+
+
+# the model's eye
+
+def write_model(path, density):
+    # 10 mS into 50 ohm and a driver gain of 1.5, every pole near 300 GHz, so 800 mVppd in gives 600 mVppd out
+    from alnis import modelbench
+    from alnis.model import Channel, Rational
+
+    pole = -2 * np.pi * 300e9
+    front, ladder, driver = Rational([pole], [0.01 * pole]), Rational([pole], [50.0 * pole]), Rational([pole], [1.5 * pole])
+    flat = Rational([pole], [-100.0 * pole])
+    noise_frequency = np.logspace(7, np.log10(40e9), 50)
+    channel = Channel(front, ladder, np.array([1.5]), driver, noise_frequency, np.full(50, density))
+    fits = {"front": front, "ladder": ladder, "driver": driver, "zin": flat, "zout": flat}
+    modelbench.save(path, channel, fits, "tt")
+    return channel
+
+
+def test_model_eye_of_a_flat_channel(tmp_path, run_plots):
+    npz, png = tmp_path / "model.npz", tmp_path / "model_eye.png"
+    write_model(npz, 0.0)
+
+    code, figures, _, err = run_plots("model_eye", npz, png)
+    assert code == 0, err
+    assert png_size(png) == (600, 400)
+    assert png.stat().st_size < 100_000
+    assert figures["swing_mvppd"] == pytest.approx(600.0, abs=0.5)
+    assert figures["eye_mv"] == pytest.approx(600.0, abs=0.5)
+
+
+def test_model_eye_carries_the_benchs_noise(tmp_path, run_plots):
+    from alnis import modelbench
+
+    npz, png = tmp_path / "model.npz", tmp_path / "model_eye.png"
+    channel = write_model(npz, 20e-9)
+
+    code, figures, _, err = run_plots("model_eye", npz, png)
+    assert code == 0, err
+    _, _, bench = channel.eye(7, modelbench.EYE_BITS, seed=modelbench.NOISE_SEED)
+    _, _, other = channel.eye(7, modelbench.EYE_BITS, seed=modelbench.NOISE_SEED + 1)
+    assert figures["eye_mv"] == pytest.approx(bench["eye_mv"], abs=1e-6)
+    assert figures["eye_mv"] != pytest.approx(other["eye_mv"], abs=1e-3)
+    assert figures["eye_mv"] < 590.0
+
+
+@pytest.mark.parametrize("damage", ["missing", "cut", "no_key"])
+def test_bad_model(tmp_path, run_plots, damage):
+    npz, png = tmp_path / "model.npz", tmp_path / "model_eye.png"
+    if damage == "cut":
+        write_model(npz, 0.0)
+        npz.write_bytes(npz.read_bytes()[:-100])
+    elif damage == "no_key":
+        np.savez(npz, corner=np.array("tt"))
+
+    code, _, out, err = run_plots("model_eye", npz, png)
+
+    assert code != 0
+    assert out == ""
+    assert err.startswith(f"alnis.plots model_eye: {npz}: ")
+    assert {"missing": "no such file", "cut": "unreadable model", "no_key": "unreadable model"}[damage] in err
+    assert not png.exists()
+
+
+def test_model_eye_takes_no_skip(tmp_path, run_plots):
+    npz, png = tmp_path / "model.npz", tmp_path / "model_eye.png"
+    write_model(npz, 0.0)
+    code, _, _, err = run_plots("model_eye", npz, png, "--skip", "1e-9")
+    assert code != 0
+    assert "--skip" in err
+    assert not png.exists()

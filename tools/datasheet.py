@@ -28,6 +28,8 @@ CURVES = [
      "Step response to a 400 mVppd step at the pins with 20 ps edges"),
     ("eye", "prbs", "signoff/alnis.toml", "datasheet_eye.png",
      "PRBS7 eye at 10 Gb/s from an 800 mVppd source"),
+    ("model_eye", "model", "signoff/alnis.toml", "datasheet_model_eye.png",
+     "PRBS7 eye at 10 Gb/s of the channel model from an 800 mVppd source, with the model's seeded noise"),
     ("noise", "noise", "signoff/alnis.toml", "datasheet_noise.png",
      "Differential output noise density from .noise, integrated from 10 MHz to 10 GHz in the title"),
     ("rl", "rl", "signoff/alnis.toml", "datasheet_return_loss.png",
@@ -35,6 +37,9 @@ CURVES = [
     ("hd3_swing", "hd3_swing", "signoff/datasheet/alnis_datasheet.toml", "datasheet_hd3_swing.png",
      "HD3 of a 1 GHz tone against the differential output swing, one hd3 run per swing"),
 ]
+
+# what a bench leaves for its curve, when that is not BENCH.raw
+INPUTS = {"model": "model.npz"}
 
 
 def marked(name):
@@ -230,7 +235,7 @@ def curves(arguments):
     for kind, bench, config, png, caption in CURVES:
         out = Path(arguments.build) / f"datasheet_{bench}"
         folders = sorted((out / "spec" / bench).glob("tt*"))
-        raws = [folder / f"{bench}.raw" for folder in folders]
+        raws = [folder / INPUTS.get(bench, f"{bench}.raw") for folder in folders]
         if not raws:
             sys.exit(f"no run of {bench} under {out}; run make datasheet")
         target = Path(arguments.doc).parent / png
@@ -253,11 +258,15 @@ def curves(arguments):
         netlist = ("with " + ", ".join(cells) + " extracted and the other blocks and the coil model as schematic"
                    if cells else "on the schematic")
         note = (", whose circuits equal those of the electrical characteristics' run" if equal else "")
+        if bench == "model":
+            where = f". The model is fitted at tt from the block benches of its run, {netlist}"
+        else:
+            where = f", at tt, {netlist}"
         text += [
             f".. figure:: {png}",
             f"   :alt: {caption}",
             "",
-            f"   {caption}, at tt, {netlist}. From ``{command}`` (make datasheet) on "
+            f"   {caption}{where}. From ``{command}`` (make datasheet) on "
             f"{made:%Y-%m-%d}, {commit_words()}{note}.",
             "",
         ]
