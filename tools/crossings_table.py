@@ -100,9 +100,11 @@ def extracted_in(run_dir, bench):
 
 
 def commit(files):
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    if head.returncode != 0:
-        raise TableError("git rev-parse failed: " + head.stderr.strip())
+    # the last commit that changed a file the run read, so a table written after later commits
+    # that leave the circuits alone still names the commit whose circuits were simulated
+    head = subprocess.run(["git", "log", "-1", "--format=%h", "--"] + files, capture_output=True, text=True)
+    if head.returncode != 0 or not head.stdout.strip():
+        raise TableError("git log found no commit of the run's inputs: " + head.stderr.strip())
     changed = subprocess.run(["git", "status", "--porcelain", "--"] + files,
                              capture_output=True, text=True).stdout.strip()
     text = head.stdout.strip()
@@ -139,7 +141,7 @@ def body(config_path, run_dir):
     else:
         source = "No block has a layout key yet, so every figure is from the schematics."
 
-    words = (f"Figures from ``signoff run {config_path}`` on {made}, on commit {commit(inputs)}. "
+    words = (f"Figures from ``signoff run {config_path}`` on {made}, on the files of commit {commit(inputs)}. "
              f"{source} The run ended in SIGNOFF {report['verdict']}. The last column is signoff's "
              f"judgement of the row over all {len(corners)} corners. The column extracted names the "
              "blocks that the row's bench simulates from their layouts, and a figure that reads \"none\" has no value.")
