@@ -224,8 +224,9 @@ in the README's table.
      - thin margin, hidden by a simulation option
      - A 20 um by 20 um capacitor across the helper's collector resistor holds chelp. Put to
        ground first, it saturated the helper on the supply ramp, and vce_edge5 at slow_hot stopped
-       with a timestep too small, so it sits on vcc. iref_absent reads 1.381 V with rshunt and
-       1.389 V without it at fast_hot (helper handover note, with the runs without rshunt).
+       with a timestep too small, so it sits on vcc. iref_absent read 1.381 V with rshunt and
+       1.389 V without it at fast_hot (helper handover note, with the runs without rshunt), and
+       1.394 V with rshunt in the run on commit 093f043, after DC9.
      - row iref_absent_vce
    * - DC2
      - vce_noiref_ramp200n read 1.450 V at fast_hot on the output tails, whose Vce rises as the
@@ -234,7 +235,7 @@ in the README's table.
      - A fallback feed of 1000 um instead of 1250 um read 1.390 V, but left the operating point
        at fast_cold to ngspice's transient fallback (fallback feed note), so the feed stays at
        1250 um. The larger bleeder of DC5 lowers the tails' Vce with iref absent too, and the row
-       reads 1.392 V at fast_hot.
+       read 1.392 V at fast_hot, and 1.405 V in the run on commit 093f043, after DC9.
      - rows vce_noiref_ramp200n, iref_fallback
    * - DC3
      - At the crossings of slow transistors with fast passives the eye at 300 mVppd at the pins
@@ -290,5 +291,6 @@ in the README's table.
      - run without a figure
      - The injection diode feeds the reference collector directly, so the reference keeps 0.86 V of
        Vce with iref absent. The three placements of the helper capacitor tried before are in the
-       helper handover note (reference injection note).
+       helper handover note (reference injection note). In the run on commit 093f043 the row
+       reads 1.322 V at fast_cold and at most 1.394 V (fast_hot), and every vce run completed.
      - rows vce_noiref_edge5, iref_fallback, iref_absent_vce

@@ -103,7 +103,7 @@ undershoot of the ladder's own step grows about threefold.
 Fit errors and agreement
 ------------------------
 
-The figures below are from ``make touchstone`` on commit 64815ee (the model bench at each corner,
+The figures below are from ``make touchstone`` on commit 4c26b69 (the model bench at each corner,
 extracted drawn blocks), and they come from the model except rise_transistor_ps, which is the
 transistor step of the same run.
 
@@ -171,7 +171,7 @@ transistor step of the same run.
      - 668.7
      - 98.63
      - 1.32
-     - 27 s
+     - 15 s
    * - slow_hot
      - 38.66
      - 38.51
@@ -179,7 +179,7 @@ transistor step of the same run.
      - 712.0
      - 95.52
      - 1.15
-     - 71 s
+     - 22 s
    * - slow_cold
      - 35.63
      - 35.19
@@ -187,7 +187,7 @@ transistor step of the same run.
      - 606.1
      - 97.69
      - 1.29
-     - 21 s
+     - 15 s
    * - fast_cold
      - 30.95
      - 30.37
@@ -195,7 +195,7 @@ transistor step of the same run.
      - 598.9
      - 97.73
      - 1.45
-     - 37 s
+     - 15 s
    * - fast_hot
      - 32.27
      - 31.89
@@ -203,7 +203,7 @@ transistor step of the same run.
      - 715.6
      - 98.91
      - 1.34
-     - 67 s
+     - 17 s
 
 The bench time is the four ngspice runs and the fit on one thread, with other simulations sharing
 the machine. The hot corners take longest, mostly in their operating points.
@@ -238,7 +238,7 @@ The fault compensation_missing (``tests/faults/compensation_missing.patch``) rem
 and their loss from ``ip/alnis_coil.sp``. For the table below it was applied to a copy of the
 project at commit 313789d, and ``signoff sim signoff/alnis.toml model --corner CORNER`` was run
 there at each corner. Every figure is from the model. The faults check of ``signoff run signoff/alnis.toml`` on
-commit 64815ee applied the same patch to a copy and caught it on model_undershoot.
+commit 093f043 applied the same patch to a copy and caught it on model_undershoot.
 
 .. list-table::
    :header-rows: 1
@@ -288,7 +288,7 @@ Long records
 10 Gb/s from an 800 mVppd source with 20 ps edges, the model's noise added from seed 20, the first
 period left out. It also writes the one-sided output spectrum of the second PRBS15 period
 (``build/model_records_CORNER/prbs15_spectrum.csv``) and runs a 1 GHz tone sized to 600 mVppd out.
-The figures below are from ``make model-eyes`` at tt on commit 64815ee, and all come from the model.
+The figures below are from ``make model-eyes`` at tt on commit 4c26b69, and all come from the model.
 
 .. list-table::
    :header-rows: 1
@@ -313,7 +313,7 @@ The figures below are from ``make model-eyes`` at tt on commit 64815ee, and all 
 100 ohm differential reference at both ports. S21 is twice the model's small-signal output over
 the source EMF, S11 comes from the fitted input impedance and S22 from the fitted output
 impedance. S12 is zero because the model is unilateral. The figures below are read back from those
-files by ``python3 -m alnis.records touchstone`` (commit 64815ee), and all come from the model.
+files by ``python3 -m alnis.records touchstone`` (commit 4c26b69), and all come from the model.
 
 .. list-table::
    :header-rows: 1

@@ -50,8 +50,8 @@ xqhfb chelp fb vbn vss npn13G2 Nx=1
 * active region instead of saturating with no collector current. it goes to col rather than to
 * the iref pin because through xqdref as well it left col two vbe below fb, about 50 mv above
 * eref, and at fast_cold ngspice then stopped on xqref with a timestep too small. with iref
-* flowing, fb sits 0.25 v (fast_hot) to 0.65 v (fast_cold) above col, 0.18 v or more below the
-* diode's vbe at 90 ua, so it takes well under 0.1 ua from the mirror
+* flowing, fb sits 0.13 v (slow_hot) to 0.65 v (fast_cold) above col, against 0.83 v while the
+* diode injects 90 ua at fast_cold, so it passes well under 0.1 ua into the mirror
 xqinj fb fb col vss npn13G2 Nx=1
 
 * pull-down, about 0.3 ma

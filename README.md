@@ -108,7 +108,7 @@ CORNER=slow_hot` takes another corner.
 The eye above, and the frequency and step responses below, are from the typical corner with the
 three drawn blocks extracted. They are generated files, written by `make eye` and `make plots`
 through `alnis/plots.py` from `signoff sim` runs of the prbs, ac and step benches on 2026-12-25,
-on commit 64815ee, the commit of the results table's run.
+on commit 4c26b69, whose circuits and benches equal those of the results table's run.
 
 ![Differential gain at typical](doc/ac_tt.png)
 ![Step response at typical](doc/step_tt.png)
@@ -124,7 +124,7 @@ on commit 64815ee, the commit of the results table's run.
 | vss | ground | 0 V | |
 
 The levels are figures of the `levels` bench, from `make levels` (`signoff sim` at the five
-corners, the drawn blocks extracted) on 2026-12-25, on commit 64815ee; `signoff run` leaves that
+corners, the drawn blocks extracted) on 2026-12-25, on commit 4c26b69; `signoff run` leaves that
 bench out because no row holds it. The swing is the prbs bench's swing_mvppd at typical in the
 run named above the results table. The supply current in the `levels` bench is 64.3 mA at
 typical and 62.6 to 65.2 mA over the corners. The channel is non-inverting from inp to outp. It
@@ -168,8 +168,8 @@ through a diode, so that the reference device runs in its active region. It hold
 about a quarter to a half of their current (row iref_fallback, which also checks that the fallback
 never takes over). Once iref flows, the fallback device asks for more than its feed gives and its
 node falls, so its helper turns off and iref alone sets the current. The injection diode is then
-left with 0.25 V (fast_hot) to 0.65 V (fast_cold) across it, from an operating point with 200 uA
-in iref, and takes well under 0.1 uA. A capacitor across the helper's collector resistor holds its
+left with 0.13 V (slow_hot) to 0.65 V (fast_cold) across it (injection_v of the levels bench in
+the `make levels` run named under Ports), and takes well under 0.1 uA. A capacitor across the helper's collector resistor holds its
 collector while the reference passes from iref to the fallback (helper handover note). A 300 kohm
 base resistor keeps the fallback device out of saturation in that state, and a 10 kohm base
 resistor does the same for the reference device in the moments before the injection
@@ -221,7 +221,7 @@ a model, since the kit has no inductor model and Magic extracts no inductance.
 
 The areas and wiring capacitances are figures of `signoff run` on each block's analog configuration
 on 2026-12-25, from the extracted layouts (the output driver on commit fdbd02d, the ladder on 38a9e37 and the
-bias block on the tree of 64815ee, each equal to the block as it stands). Each drawn block has a configuration of kind analog (`signoff/alnis_outdrv.toml`,
+bias block on commit 4c26b69, each equal to the block as it stands). Each drawn block has a configuration of kind analog (`signoff/alnis_outdrv.toml`,
 `signoff/alnis_bias.toml`, `signoff/alnis_ladder.toml`) with the five corners, DRC, LVS, the
 extraction and one row on the block alone with its real neighbours as load. In
 `signoff/alnis.toml` the three blocks carry a layout key, so every row there simulates them from
