@@ -157,7 +157,8 @@ the runs that stand are in the README's results table.
        diode-connected devices instead of rsil, which holds their Vce on the fallback reference
        at fast_hot. The aim of 50 mV below 1.5 V is met by the vce row (1.447 V at slow_cold) but
        missed by 38 mV in vce_edge5 at slow_cold (1.462 V) and by 2 mV in iref_absent_vce at
-       fast_hot (1.452 V), which the pending list carries.
+       fast_hot (1.452 V). DC1, DC2 and DC5 close both, and in the run on commit 093f043 the
+       largest is 1.444 V (vce_edge5 at slow_cold).
      - rows vce, vce_edge5, vce_ramp200n, vce_ramp1u, vce_noiref and its variants, iref_absent_vce
    * - FC5
      - `signoff sim` typed in a fresh shell failed with ModuleNotFoundError.
