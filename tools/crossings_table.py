@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import hashlib
 import json
 import re
 import subprocess
@@ -99,9 +100,15 @@ def extracted_in(run_dir, bench):
     return sorted(found)
 
 
-def commit(files):
-    # the last commit that changed a file the run read, so a table written after later commits
-    # that leave the circuits alone still names the commit whose circuits were simulated
+def commit(inputs, config_path):
+    """The last commit of the files that the run read, refused when one has changed since the run."""
+    differ = [path for path, digest in inputs.items() if not path.startswith("build/")
+              and (not Path(path).is_file() or hashlib.sha256(Path(path).read_bytes()).hexdigest() != digest)]
+    if differ:
+        raise TableError(f"the run read other versions of {', '.join(differ)}; run make crossings again")
+
+    # a drawn block's GDS is a build product, so its layout script stands for it
+    files = sorted({re.sub(r"^build/gds/(\w+)\.gds$", r"layout/\1.py", path) for path in inputs} | {str(config_path)})
     head = subprocess.run(["git", "log", "-1", "--format=%h", "--"] + files, capture_output=True, text=True)
     if head.returncode != 0 or not head.stdout.strip():
         raise TableError("git log found no commit of the run's inputs: " + head.stderr.strip())
@@ -134,14 +141,14 @@ def body(config_path, run_dir):
         raise TableError(f"the configuration draws {', '.join(drawn) or 'no block'}, but the run extracted "
                          f"{', '.join(sorted(simulated)) or 'none'}")
     made = date.fromtimestamp((run_dir / "report.json").stat().st_mtime).isoformat()
-    inputs = [str(config_path)] + [name for name in report.get("inputs", {}) if Path(name).exists()]
+    inputs = report.get("inputs", {})
     if drawn:
         source = (f"The drawn blocks with a layout key ({', '.join(drawn)}) are simulated from their "
                   "extracted layouts, and every other block from its schematic.")
     else:
         source = "No block has a layout key yet, so every figure is from the schematics."
 
-    words = (f"Figures from ``signoff run {config_path}`` on {made}, on the files of commit {commit(inputs)}. "
+    words = (f"Figures from ``signoff run {config_path}`` on {made}, on the files of commit {commit(inputs, config_path)}. "
              f"{source} The run ended in SIGNOFF {report['verdict']}. The last column is signoff's "
              f"judgement of the row over all {len(corners)} corners. The column extracted names the "
              "blocks that the row's bench simulates from their layouts, and a figure that reads \"none\" has no value.")
