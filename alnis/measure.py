@@ -69,19 +69,38 @@ def _mean(time, values, start, stop):
 
 # ac
 
-def ac_figures(frequency, gain):
-    """Gain, -3 dB bandwidth and attenuation at 20 GHz of a complex transfer function."""
+AC_VALID_HZ = 200e6
+MIDBAND_HZ = (100e6, 300e6)
+
+
+def ac_figures(frequency, gain, dc_gain=None):
+    """Gain, -3 dB bandwidth, attenuation at 20 GHz and thermal doublet of a complex transfer function.
+
+    With dc_gain (from a .dc slope) the figures are taken against it, and the -3 dB point is
+    searched from 200 MHz up, because ngspice's AC analysis gets the npn13G2's self-heating wrong
+    below that. Without it the first sweep point is the reference.
+    """
     frequency = np.asarray(frequency, dtype=float)
     _check_sweep(frequency)
     gain_db = _db(gain)
     if not np.all(np.isfinite(gain_db)):
         raise MeasureError("the gain is zero or not finite at some frequency")
 
-    reference = gain_db[0]
-    below = np.nonzero(gain_db[1:] <= reference - 3.0)[0]
+    if dc_gain is None:
+        reference, start = float(gain_db[0]), 1
+    else:
+        if not math.isfinite(dc_gain) or dc_gain == 0:
+            raise MeasureError("the dc gain is zero or not finite")
+        reference = 20.0 * math.log10(abs(dc_gain))
+        start = int(np.searchsorted(frequency, AC_VALID_HZ))
+        if start >= len(frequency):
+            raise MeasureError(f"the sweep ends below {AC_VALID_HZ:.4g} Hz")
+        start = max(start, 1)
+
+    below = np.nonzero(gain_db[start:] <= reference - 3.0)[0]
     if len(below) == 0:
         raise MeasureError(f"the gain never falls 3 dB below {reference:.3f} dB up to {frequency[-1]:.4g} Hz")
-    index = below[0] + 1
+    index = below[0] + start
     log_bw = np.interp(
         reference - 3.0,
         [gain_db[index], gain_db[index - 1]],
@@ -92,13 +111,17 @@ def ac_figures(frequency, gain):
     if not frequency[0] <= corner <= frequency[-1]:
         raise MeasureError(f"20 GHz is outside the sweep ({frequency[0]:.4g} to {frequency[-1]:.4g} Hz)")
 
-    # self-heating lifts the gain between the thermal pole and zero, below the signal band
-    low = frequency < 1e9
+    # mid-band: above the thermal pole and zero, below the signal band
+    band = (frequency >= MIDBAND_HZ[0]) & (frequency <= MIDBAND_HZ[1])
+    if np.count_nonzero(band) < 2:
+        raise MeasureError(f"fewer than two sweep points from {MIDBAND_HZ[0]:.4g} to {MIDBAND_HZ[1]:.4g} Hz")
+    midband = float(np.mean(gain_db[band]))
     return {
-        "gain_db": float(reference),
+        "gain_db": reference,
+        "midband_db": midband,
         "bw_ghz": float(10.0 ** log_bw / 1e9),
         "atten20_db": float(reference - _interp_log(frequency, gain_db, corner)),
-        "doublet_db": float(np.max(gain_db[low]) - reference),
+        "doublet_db": reference - midband,
     }
 
 
@@ -298,12 +321,32 @@ def _raw_path(bench, arguments):
     return Path(folder) / f"{bench}.raw"
 
 
-def _run_ac(path, arguments):
+def read_ac(path):
+    """Frequency, differential gain and dc gain of an ac bench: PATH and its .dc sweep PATH_dc.raw."""
+    path = Path(path)
     frequency, (inp, inn, outp, outn) = rawfile.read(path, ["v(inp)", "v(inn)", "v(outp)", "v(outn)"], axis="frequency")
     drive = inp - inn
     if np.any(drive == 0):
         raise MeasureError("the differential input is zero at some frequency")
-    return ac_figures(frequency, (outp - outn) / drive)
+    dc_path = path.with_name(path.stem + "_dc.raw")
+    _, (dinp, dinn, doutp, doutn) = rawfile.read(dc_path, ["v(inp)", "v(inn)", "v(outp)", "v(outn)"])
+    return frequency, (outp - outn) / drive, dc_slope(dinp - dinn, doutp - doutn)
+
+
+def _run_ac(path, arguments):
+    frequency, gain, dc_gain = read_ac(path)
+    return ac_figures(frequency, gain, dc_gain=dc_gain)
+
+
+def dc_slope(drive, output):
+    """Gain from the ends of a .dc sweep of the differential drive."""
+    drive, output = np.asarray(drive, dtype=float), np.asarray(output, dtype=float)
+    if len(drive) < 2:
+        raise MeasureError("the dc sweep has fewer than two points")
+    step = drive[-1] - drive[0]
+    if step == 0:
+        raise MeasureError("the dc sweep does not move the differential input")
+    return float((output[-1] - output[0]) / step)
 
 
 def _run_step(path, arguments):

@@ -97,8 +97,8 @@ def plot_model_eye(channel, png, ui=100e-12, skip_bits=127):
 
 # ac
 
-def plot_ac(frequency, gain, png):
-    figures = _checked(measure.ac_figures(frequency, gain))
+def plot_ac(frequency, gain, dc_gain, png):
+    figures = _checked(measure.ac_figures(frequency, gain, dc_gain=dc_gain))
     gain_db = 20.0 * np.log10(np.abs(gain))
 
     figure, axes = _figure()
@@ -146,8 +146,8 @@ def group_delay(frequency, gain):
     return -np.gradient(phase, 2 * np.pi * frequency)
 
 
-def plot_gain_delay(frequency, gain, png, start=0.1e9, delay_start=0.3e9, delay_stop=20e9):
-    figures = _checked(measure.ac_figures(frequency, gain))
+def plot_gain_delay(frequency, gain, dc_gain, png, start=0.1e9, delay_start=0.3e9, delay_stop=20e9):
+    figures = _checked(measure.ac_figures(frequency, gain, dc_gain=dc_gain))
     frequency = np.asarray(frequency, dtype=float)
     gain_db = 20.0 * np.log10(np.abs(gain))
     delay = group_delay(frequency, gain)
@@ -279,22 +279,12 @@ def _model_eye(arguments):
     return plot_model_eye(channel, arguments.png, ui=arguments.ui)
 
 
-def _gain(path):
-    frequency, (inp, inn, outp, outn) = rawfile.read(
-        path, ["v(inp)", "v(inn)", "v(outp)", "v(outn)"], axis="frequency"
-    )
-    drive = inp - inn
-    if np.any(drive == 0):
-        raise MeasureError("the differential input is zero at some frequency")
-    return frequency, (outp - outn) / drive
-
-
 def _ac(arguments):
-    return plot_ac(*_gain(_one(arguments)), arguments.png)
+    return plot_ac(*measure.read_ac(_one(arguments)), arguments.png)
 
 
 def _gain_delay(arguments):
-    return plot_gain_delay(*_gain(_one(arguments)), arguments.png)
+    return plot_gain_delay(*measure.read_ac(_one(arguments)), arguments.png)
 
 
 def _step(arguments):

@@ -16,13 +16,13 @@ TAU = 50e-12
 
 @pytest.fixture(scope="module")
 def written(tmp_path_factory):
-    """rc_ac.raw (ascii) and rc_step.raw (binary), written by ngspice from cases/rc.sp."""
+    """rc_ac.raw and its .dc sweep rc_ac_dc.raw (ascii) and rc_step.raw (binary), written by ngspice from cases/rc.sp."""
     folder = tmp_path_factory.mktemp("ngspice")
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     shutil.copy(CASES / "rc.sp", folder)
     result = subprocess.run(["ngspice", "-b", "rc.sp"], cwd=folder, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    for name in ("rc_ac.raw", "rc_step.raw"):
+    for name in ("rc_ac.raw", "rc_ac_dc.raw", "rc_step.raw"):
         assert (folder / name).is_file(), f"ngspice wrote no {name}"
     return folder
 
@@ -37,9 +37,8 @@ def test_ascii_ac(run_measure, written):
 
     code, figures, _, err = run_measure("ac", "--raw", written / "rc_ac.raw")
     assert code == 0, err
-    first = (2 * math.pi * 10e6 * TAU) ** 2
-    corner = math.sqrt((1 + first) * 10**0.3 - 1) / (2 * math.pi * TAU)
-    assert figures["gain_db"] == pytest.approx(0.0, abs=1e-3)
+    corner = math.sqrt(10**0.3 - 1) / (2 * math.pi * TAU)
+    assert figures["gain_db"] == pytest.approx(0.0, abs=1e-6)
     assert figures["bw_ghz"] == pytest.approx(corner / 1e9, rel=1e-3)
     assert figures["atten20_db"] == pytest.approx(10 * math.log10(1 + (2 * math.pi * 20e9 * TAU) ** 2), abs=0.01)
 

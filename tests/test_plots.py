@@ -29,6 +29,15 @@ def write_ac(path):
     ones = np.ones(len(frequency), dtype=complex)
     write_raw(path, "frequency", frequency,
               {"v(inp)": 0.5 * ones, "v(inn)": -0.5 * ones, "v(outp)": 0.5 * gain, "v(outn)": -0.5 * gain})
+    write_dc(path, 0.8)
+
+
+def write_dc(path, gain):
+    # the ac bench's .dc sweep beside its raw file
+    sweep = np.array([-5e-3, 0.0, 5e-3])
+    write_raw(path.with_name(path.stem + "_dc.raw"), "v-sweep", sweep,
+              {"v(inp)": sweep / 2, "v(inn)": -sweep / 2, "v(outp)": gain * sweep / 2, "v(outn)": -gain * sweep / 2},
+              plotname="DC transfer characteristic")
 
 
 def write_step(path):
@@ -152,6 +161,7 @@ def test_gain_delay_of_rc(tmp_path, run_plots, run_measure):
     raw, png = tmp_path / "ac.raw", tmp_path / "gain_delay.png"
     write_raw(raw, "frequency", frequency,
               {"v(inp)": 0.5 * ones, "v(inn)": -0.5 * ones, "v(outp)": 0.5 * gain, "v(outn)": -0.5 * gain})
+    write_dc(raw, 0.8)
 
     code, figures, _, err = run_plots("gain_delay", raw, png)
     assert code == 0, err

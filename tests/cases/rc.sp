@@ -10,6 +10,8 @@ cn outn 0 1p
 .control
 set num_threads=1
 set filetype=ascii
+dc vp -5m 5m 5m
+write rc_ac_dc.raw v(inp) v(inn) v(outp) v(outn)
 ac dec 20 10meg 40g
 write rc_ac.raw v(inp) v(inn) v(outp) v(outn)
 set filetype=binary
