@@ -66,7 +66,7 @@ def test_reference_from_the_dc_slope():
     # a dc gain 1 dB above the mid-band is a doublet of +1 dB, and the -3 dB point moves down
     high = measure.ac_figures(frequency, rc_gain(frequency), dc_gain=10 ** (1 / 20))
     assert high["doublet_db"] == pytest.approx(1.0 - rc_midband, abs=2e-3)
-    corner = math.sqrt(10 ** 0.4 - 1) / (2 * math.pi * TAU) / 1e9
+    corner = math.sqrt(10 ** 0.2 - 1) / (2 * math.pi * TAU) / 1e9
     assert high["bw_ghz"] == pytest.approx(corner, rel=2e-3)
 
     # and 1 dB below it, a doublet of -1 dB with the -3 dB point moved up
