@@ -25,5 +25,12 @@ meas tran early find vdiff at=1.3n
 meas tran late avg vdiff from=20.9n to=21.1n
 let tail_pct = 100*(late-early)/(late-before)
 print tail_pct
+
+* shoot against the level 20 ns on, which holds the thermal tail
+meas tran peak max vdiff from=1n to=21.1n
+meas tran dip min vdiff from=0.95n to=1.5n
+let overshoot_20n_pct = 100*(peak-late)/(late-before)
+let undershoot_20n_pct = 100*(before-dip)/(late-before)
+print overshoot_20n_pct undershoot_20n_pct
 .endc
 .end
