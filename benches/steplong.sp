@@ -23,8 +23,10 @@ let vdiff = v(outp)-v(outn)
 meas tran before avg vdiff from=0.5n to=0.95n
 meas tran early find vdiff at=1.3n
 meas tran late avg vdiff from=20.9n to=21.1n
-let tail_pct = 100*(late-early)/(late-before)
-print tail_pct
+* movement either way counts, so the tail is taken as a magnitude
+let tail_signed_pct = 100*(late-early)/(late-before)
+let tail_pct = abs(tail_signed_pct)
+print tail_signed_pct tail_pct
 
 * shoot against the level 20 ns on, which holds the thermal tail
 meas tran peak max vdiff from=1n to=21.1n
