@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all build layout test signoff pytest pending sim eye plots levels crossings offset-split datasheet clean
+.PHONY: all build layout test signoff pytest pending sim eye plots levels crossings offset-split datasheet rc clean
 
 all: build
 
@@ -87,6 +87,15 @@ crossings: build
 	signoff run -j $(or $(JOBS),4) signoff/crossings/alnis_crossings.toml; \
 	  status=$$?; [ $$status -le 1 ] || exit $$status
 	$(PYTHON) tools/crossings_table.py
+
+# rc extraction of the drawn blocks outside CI, recorded in doc/rc.rst: each block's own
+# configuration, then the channel's ac, step and levels benches at the five corners
+rc: build
+	$(PYTHON) tools/rc_configs.py $(CONFIGS)
+	for cell in $(LAYOUT_CELLS); do signoff run -j $(or $(JOBS),4) build/rc/$${cell}_rc.toml || exit 1; done
+	for corner in tt slow_hot slow_cold fast_cold fast_hot; do \
+	  signoff sim -j $(or $(JOBS),4) build/rc/alnis_rc.toml ac step levels --corner $$corner --out build/rc/alnis_$$corner || exit 1; \
+	done
 
 # offset sigma with one block's mismatch at a time, recorded in doc/offset_split.rst
 offset-split: build
