@@ -26,11 +26,12 @@ xrdeg ep en vss rppd w=10u l=1.155u b=0
 
 * thermal tail cancellation
 * the pair's self-heating raises its dc gain about 2% above mid-band with a 5 ns time constant.
-* 1.1 kohm and 4.5 pf across the degeneration lift the gain above 30 mhz by the same share, so a
-* held step no longer creeps. rsil, because its tc lowers the lift at the hot corners, where the
+* 1.5 kohm and 3.4 pf across the degeneration lift the gain above 30 mhz by about 1.5%, a little
+* less than the heating, which centres the channel's tail between slow_hot (too much lift) and
+* fast_cold (too little). rsil, because its tc lowers the lift at the hot corners, where the
 * heating's own share is smaller
-xrthp ep th vss rsil w=0.5u l=80u b=0
-xcth th en cap_cmim w=54.5u l=54.5u
+xrthp ep th vss rsil w=0.5u l=105u b=0
+xcth th en cap_cmim w=47.6u l=47.6u
 
 * split tails, 10 x nx=1 per side, 0.1 v on a shared emitter rsil
 xqtp1 ep vbn tep vss npn13G2 Nx=1
