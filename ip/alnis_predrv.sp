@@ -25,13 +25,13 @@ xqn8 on in en vss npn13G2 Nx=1
 xrdeg ep en vss rppd w=10u l=1.155u b=0
 
 * thermal tail cancellation
-* the pair's self-heating raises its dc gain about 2% above mid-band with a 5 ns time constant.
-* 1.5 kohm and 3.4 pf across the degeneration lift the gain above 30 mhz by about 1.5%, a little
-* less than the heating, which centres the channel's tail between slow_hot (too much lift) and
-* fast_cold (too little). rsil, because its tc lowers the lift at the hot corners, where the
-* heating's own share is smaller
-xrthp ep th vss rsil w=0.5u l=105u b=0
-xcth th en cap_cmim w=47.6u l=47.6u
+* the branch lifts the gain above 15 mhz by about 3.5%, against the rise of the dc gain that
+* self-heating brings with a time constant near 10 ns (the devices' 5 ns, stretched by the feedback
+* through their current). with a 5 ns branch the lift decayed before the heating arrived and read
+* as overshoot at fast_cold. rsil, so that the lift falls at the hot corners as the heating does
+xrthp ep th vss rsil w=0.5u l=48u b=0
+xcth1 th en cap_cmim w=71.8u l=71.8u
+xcth2 th en cap_cmim w=71.8u l=71.8u
 
 * split tails, 10 x nx=1 per side, 0.1 v on a shared emitter rsil
 xqtp1 ep vbn tep vss npn13G2 Nx=1
