@@ -295,3 +295,104 @@ in the README's table.
        helper handover note (reference injection note). In the run on commit 093f043 the row
        reads 1.322 V at fast_cold and at most 1.394 V (fast_hot), and every vce run completed.
      - rows vce_noiref_edge5, iref_fallback, iref_absent_vce
+
+Review of the signed-off channel
+--------------------------------
+
+The channel signed off with three drawn blocks was read again as netlists, layouts and waveforms,
+and its benches were run on a copy with a one-device deck, a 20 ns step, a .dc slope and an RC
+extraction of the drawn blocks added. The plan's review of its corrections found VR3 and VR4 on the
+way there. Each case gives the fix in the design and the row or run that covers it now. The
+figures are from RUNREF unless the case names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - SC1
+     - ngspice's AC analysis applies the npn13G2's self-heating with the wrong sign below the
+       thermal pole. One device reads 0.77 from a .dc slope and 0.48 from AC at 1 kHz, and the
+       channel's bandwidth against the true DC gain was 6.38 GHz at slow_hot where 6.86 GHz was
+       printed.
+     - wrong figure, margin gone
+     - The ac bench takes its reference from a .dc slope and prints the mid-band gain and the
+       doublet as DC less mid-band. The ladder was scaled up in frequency by 1.2 instead of 1.14
+       (AC self-heating note, ladder re-centring note).
+     - rows bw, atten20, doublet; bench selfheat
+   * - SC2
+     - A held step crept up by 4.0% at tt and 6.2% at fast_cold over 20 ns, outside the step
+       bench's window.
+     - hidden by the bench window
+     - A series rsil and cap_cmim across the degeneration of the pre-driver and of the output
+       driver lift the gain above about 15 MHz by the share that heating adds at DC, with the
+       tail's own time constant of about 10 ns (thermal tail note).
+     - row thermal_tail at every corner; steplong prints the shoot against the level 20 ns on
+   * - SC3
+     - The drawn blocks' via stacks and emitter straps add resistance that capacitance-only
+       extraction never sees. With the output driver RC-extracted the channel drew 56.3 mA
+       instead of 64.3 mA and lost 4.2 dB of DC gain.
+     - breaks the gain and bw once counted
+     - SC3FIX
+     - make rc, RC extraction record
+   * - SC4
+     - The npn13G2 cell's p+ ring has no contacts, and the devices sat up to 67 um from a
+       contacted tie in the output driver.
+     - integration risk
+     - Contacted substrate ties beside every npn13G2 in the three drawn blocks, with a tie row
+       between the pair and tail rows of the output driver.
+     - the layout scripts and pictures
+   * - SC5
+     - Pins inside the blocks or on thin metal, and rsil heads at 99 to 148% of the kit's rating
+       read strictly.
+     - integration risk
+     - Supply and output pins on top metal at the block edges, sized for the worst-case current,
+       and every head within the strict rating (current density records of the output driver
+       and the ladder).
+     - datasheet pin table
+   * - SC6
+     - The bias block grew by local fixes after ngspice stopped, rshunt stayed in the options, the
+       mirror ratio rested on a trimmed Vbe gap, and a 10 mA bleeder costs 25 mW.
+     - design quality, power
+     - SC6FIX
+     - rows vce, vce_edge5, vce_ramp200n, vce_ramp1u, the vce_noiref rows, iref_absent_vce,
+       iref_fallback, bias_stable, power_budget
+   * - SC7
+     - The model is fitted from the same netlist's AC sweeps and inherits SC1.
+     - model fidelity
+     - Left to the next revision of the model, which takes its low-frequency part from .dc and
+       transient runs and is compared on runs that it was not fitted on.
+     - row model_rise (unchanged)
+   * - SC8
+     - Offset sigma 10.6 mV over 20 samples, loosely estimated.
+     - reported figure, loose
+     - SC8FIX
+     - rows offset and offset100, offset split record
+   * - SC9
+     - The output pair had no dummies, and vbn coupled 12.6 fF to en against 3.9 fF to ep.
+     - matching
+     - SC9FIX
+     - offset rows, output driver layout
+   * - SC10
+     - A fresh clone meets a misleading error without a kit, targets rewrite committed
+       documents, and the datasheet lacks rows that an integrator looks for first.
+     - usability
+     - Left to the next revision, which takes the integrator's path.
+     - none yet
+   * - VR3
+     - Without the bleeder R_CM carries only the pre-driver's 15 mA, so a 26.9 ohm R_CM leaves
+       the ladder 0.27 V high and the pre-driver above 1.5 V at fast_cold.
+     - blocks the design
+     - VR3FIX
+     - rows vce, headroom, power_budget
+   * - VR4
+     - The operating point cannot remove the thermal tail, because the 0.2 V limit on Vbc keeps
+       the output pair's Vce near 0.97 V, above the flat-dissipation point.
+     - breaks a row
+     - The electrical cancellation of SC2, with the pair sizes unchanged, because more output
+       devices cost return loss (output driver thermal note).
+     - row thermal_tail
