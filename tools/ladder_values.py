@@ -3,6 +3,8 @@
 
 import argparse
 import math
+import re
+from pathlib import Path
 
 from scipy.optimize import fsolve
 
@@ -35,11 +37,48 @@ def solve_selfs(targets, with_m26):
     return fsolve(residual, [0.7 * t for t in targets], xtol=1e-12)
 
 
+def write(scale, selfs, capacitors):
+    # the scale is the one parameter: coil, capacitors and the drawn sides follow it
+    root = Path(__file__).resolve().parent.parent
+    coil = root / "ip/alnis_coil.sp"
+    text = coil.read_text()
+    text = re.sub(r"--scale [0-9.]+", f"--scale {scale:g}", text)
+    for name, value in zip(("l2", "l4", "l6"), selfs):
+        text = re.sub(rf"^\.param {name} = \S+", f".param {name} = {value * 1e9:.4f}n", text, flags=re.M)
+    coil.write_text(text)
+
+    ladder = root / "ip/alnis_ladder.sp"
+    text = ladder.read_text()
+    text = re.sub(r"--scale [0-9.]+", f"--scale {scale:g}", text)
+    for name, value in capacitors.items():
+        text = re.sub(rf"^\.param {name.lower()} = \S+", f".param {name.lower()} = {value * 1e15:.1f}f",
+                      text, flags=re.M)
+    ladder.write_text(text)
+    params = dict(re.findall(r"^\.param (\w+) = ([0-9.]+)f", text, flags=re.M))
+
+    def side(net_ff):
+        return (-0.16 + math.sqrt(0.0256 + 6 * net_ff)) / 3
+
+    f = {name: float(value) for name, value in params.items()}
+    sides = {"C1_SIDE": side(f["c1"] - f["c1_absorbed"] - f["cw1"] - f["cterm"]),
+             "C3_SIDE": side(f["c3"] - f["cw3"]),
+             "C5_SIDE": side(f["c5"] - f["cw5"] - f["cr5"]),
+             "C7_SIDE": side(f["c7"] - f["c7_absorbed"] - f["cw7"] - f["cterm"])}
+    script = root / "layout/alnis_ladder.py"
+    text = script.read_text()
+    for name, value in sides.items():
+        text = re.sub(rf"^{name} = \S+", f"{name} = {round(value, 2):g}", text, flags=re.M)
+    script.write_text(text)
+    print("wrote " + ", ".join(f"{name} {value:.2f} um" for name, value in sides.items()))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--scale", type=float, default=1.2, help="frequency scale of the ladder")
     parser.add_argument("--c1-absorbed", type=float, default=18e-15)
     parser.add_argument("--c7-absorbed", type=float, default=105e-15)
+    parser.add_argument("--write", action="store_true",
+                        help="put the values into ip/alnis_coil.sp, ip/alnis_ladder.sp and layout/alnis_ladder.py")
     parser.add_argument("--without-m26", action="store_true",
                         help="leave m26 out of the outer arms, as a first estimate does")
     args = parser.parse_args()
@@ -62,6 +101,9 @@ def main():
         scaled = PROTOTYPE[name] / args.scale
         drawn = scaled - absorbed.get(name, 0.0)
         print(f"{name} = {scaled * 1e15:.1f} fF, drawn {drawn * 1e15:.1f} fF")
+
+    if args.write:
+        write(args.scale, selfs, {name: PROTOTYPE[name] / args.scale for name in ("C1", "C3", "C5", "C7")})
 
 
 if __name__ == "__main__":
