@@ -1,9 +1,9 @@
 .subckt alnis_coil n1 t3 t5 n7
 
-* self inductances from tools/ladder_values.py --scale 1.14, with m26 in the outer arms
-.param l2 = 0.1670n
-.param l4 = 0.4048n
-.param l6 = 0.7998n
+* self inductances from tools/ladder_values.py --scale 1.2, with m26 in the outer arms
+.param l2 = 0.1587n
+.param l4 = 0.3846n
+.param l6 = 0.7598n
 
 * one winding sense, so every mutual is positive
 .param k24 = 0.3

@@ -1,10 +1,10 @@
 .subckt alnis_ladder a1p a3p a5p a7p a1n a3n a5n a7n vcc vss
 
-* shunt capacitors of the ladder, from tools/ladder_values.py --scale 1.14
-.param c1 = 41.2f
-.param c3 = 195.6f
-.param c5 = 323.7f
-.param c7 = 843.9f
+* shunt capacitors of the ladder, from tools/ladder_values.py --scale 1.2
+.param c1 = 39.2f
+.param c3 = 185.8f
+.param c5 = 307.5f
+.param c7 = 801.7f
 
 * stage capacitances that c1 and c7 take over; retune once the pre-driver and output driver are placed
 .param c1_absorbed = 18f

@@ -17,10 +17,10 @@ GDS = "build/gds/alnis_ladder.gds"
 PNG = "doc/alnis_ladder_layout.png"
 
 # shunt capacitor sides in um, the .param values of ip/alnis_ladder.sp rounded to 10 nm
-C1_SIDE = 1.96
-C3_SIDE = 11.26
-C5_SIDE = 14.41
-C7_SIDE = 21.8
+C1_SIDE = 1.6
+C3_SIDE = 10.96
+C5_SIDE = 14.03
+C7_SIDE = 21.15
 CDEC_SIDE = 51.6
 
 # resistors (w, l) in um
