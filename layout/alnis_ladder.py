@@ -158,9 +158,10 @@ def top_plate_tap(y_centre, vias=4, top_vias=2, half=STACK_TOP, side_um=None):
     stack(side, stack_x, y_centre, "Metal1", "TopMetal1", vias, vias, top_vias)
     reach = 1.0
     # the pcell draws a small cap's topmetal1 under the 1.64 um minimum, so the strap covers the
-    # whole cap instead, no taller than the cap to keep its space to the next row
+    # whole cap instead, no taller than the cap or the topmetal1 minimum to keep its space to the
+    # next row
     if side_um is not None and side_um < 2 * half:
-        reach, half = side_um, side_um / 2
+        reach, half = side_um, max(side_um, 1.64) / 2
     box(side, "TopMetal1", cap_right - reach, y_centre - half, stack_x, y_centre + half)
 
 
