@@ -1,4 +1,4 @@
-alnis_ladder dc: currents of r_cm, its diodes and the terminations, input at rest and held at the rated maximum
+alnis_ladder dc: currents of r_cm, the bleeder and the terminations, input at rest and held at the rated maximum
 .include ip/alnis.sp
 .include ip/alnis_bias.sp
 .include ip/alnis_inbuf.sp
@@ -30,8 +30,10 @@ eca7n ca7n 0 xdut.a7n 0 1
 * replicas of the ladder's resistors, each between the same two voltages as its original, so that
 * its current reads on its own 0 v source; sizes must follow ip/alnis_ladder.sp
 vicm cvcc rcm 0
-xrcm1 rcm rcmm 0 rsil w=24u l=50.2u b=0
-xrcm2 rcmm cvtl 0 rppd w=24u l=2.5u b=0
+xrcm1 rcm rcmm 0 rsil w=36u l=43.5u b=0
+xrcm2 rcmm cvtl 0 rppd w=36u l=2.25u b=0
+vibl cvtl rbl 0
+xrbl rbl 0 0 rppd w=15u l=10.12u b=0
 virsp cvtl rsp 0
 xrs2p rsp rspm 0 rppd w=10u l=1u b=0
 xrs1p rspm ca1p 0 rsil w=8u l=18.15u b=0
@@ -55,12 +57,12 @@ foreach half 0 0.25
   let {$state}_pins_v = v(inp) - v(inn)
   let {$state}_drop_v = v(vcc) - v(xdut.xladder.vtl)
   let {$state}_rcm_ma = 1000*i(vicm)
-  let {$state}_diode_ma = 1000*(i(virsp) + i(virsn) + i(virlp) + i(virln)) - {$state}_rcm_ma
+  let {$state}_bleed_ma = 1000*i(vibl)
   let {$state}_rs_p_ma = 1000*i(virsp)
   let {$state}_rs_n_ma = 1000*i(virsn)
   let {$state}_rl_p_ma = 1000*i(virlp)
   let {$state}_rl_n_ma = 1000*i(virln)
-  print {$state}_pins_v {$state}_drop_v {$state}_rcm_ma {$state}_diode_ma
+  print {$state}_pins_v {$state}_drop_v {$state}_rcm_ma {$state}_bleed_ma
   print {$state}_rs_p_ma {$state}_rs_n_ma {$state}_rl_p_ma {$state}_rl_n_ma
   set state = held
 end

@@ -22,6 +22,12 @@ xtc2 tm 0 0 rppd w=10u l=1u b=0
 ic2 0 ts dc 1m
 xts ts 0 0 rsil w=4u l=25.35u b=0
 
+* the ladder bleeder (size as in ip/alnis_ladder.sp) across a copy of vtl, so its current reads on
+* its own 0 v source
+ecvtl cvtl 0 xdut.xladder.vtl 0 1
+vibl cvtl bl 0
+xrbl bl 0 0 rppd w=15u l=10.12u b=0
+
 .control
 op
 let out_drop_v = v(vcc) - (v(outp) + v(outn))/2
@@ -33,6 +39,7 @@ let supply_ma = -1000*i(vcc)
 let injection_v = v(xdut.xbias.fb) - v(xdut.xbias.col)
 let rterm_ohm = 1000*v(tc)
 let rsil_ohm = 1000*v(ts)
-print out_drop_v iref_pin_v ladder_drop_v predrv_vce_v predrv_vbe_v supply_ma injection_v rterm_ohm rsil_ohm
+let bleed_ma = 1000*i(vibl)
+print out_drop_v iref_pin_v ladder_drop_v predrv_vce_v predrv_vbe_v supply_ma injection_v rterm_ohm rsil_ohm bleed_ma
 .endc
 .end

@@ -58,16 +58,17 @@ xrs2n s1n vtl vss rppd w=10u l=1u b=0
 xrl1n a7n l1n vss rsil w=8u l=18.15u b=0
 xrl2n l1n vtl vss rppd w=10u l=1u b=0
 
-* common-mode drop, 45 ohm for both 7.5 ma pre-driver currents, about 0.67 v at tt
-* 24 um wide, since it carries 16.5 ma at fast_hot and the strict contact rule gives each head 0.88 ma/um
-xrcm1 vcc m1 vss rsil w=24u l=50.2u b=0
-xrcm2 m1 vtl vss rppd w=24u l=2.5u b=0
-* diodes beside r_cm take the current above one vbe at the hot corners, where rsil raises the drop
-* and vbe falls, so the level follows vbe there and the pre-driver and output tails keep headroom
-xdcm1 vcc vcc vtl vss npn13G2 Nx=1
-xdcm2 vcc vcc vtl vss npn13G2 Nx=1
-xdcm3 vcc vcc vtl vss npn13G2 Nx=1
-xdcm4 vcc vcc vtl vss npn13G2 Nx=1
+* common-mode drop, 26.9 ohm for both 7.5 ma pre-driver currents and the bleeder's 10.1 ma.
+* the drop stays near 0.68 v in operation. while the pre-driver is still off at power-up the
+* bleeder alone keeps about 0.3 v across it, so the pair's collectors never sit at vcc
+* (doc, pre-driver power-up note)
+* 36 um wide, since it carries 26.7 ma at fast_hot and the metal1 into each head is rated 1 ma/um
+xrcm1 vcc m1 vss rsil w=36u l=43.5u b=0
+xrcm2 m1 vtl vss rppd w=36u l=2.25u b=0
+* bleeder vtl to vss, 180 ohm of rppd alone, 15 um wide for 11.7 ma at fast_hot. a third of rsil
+* at that width would be 127 um long. at the cold corners, which set the power-up drop, rppd alone
+* reads 4 to 6% above the composite
+xrbl vtl vss vss rppd w=15u l=10.12u b=0
 xcdec vtl vss cap_cmim w=51.6u l=51.6u
 
 .ends alnis_ladder

@@ -12,7 +12,6 @@ sys.path.insert(0, os.path.join(KLAYOUT_TECH, "python", "pycell4klayout-api", "s
 import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
-NPN_GDS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_pr", "gds", "sg13g2_pr.gds")
 GDS = "build/gds/alnis_ladder.gds"
 PNG = "doc/alnis_ladder_layout.png"
 
@@ -28,21 +27,19 @@ TERM_RSIL = (8.0, 18.15)
 TERM_RPPD = (10.0, 1.0)
 DAMP_RSIL = (4.0, 2.15)
 
-# common-mode resistor, the part most likely to change
-RCM_RSIL = (24.0, 50.2)
-RCM_RPPD = (24.0, 2.5)
+# common-mode resistor and bleeder, the parts most likely to change
+RCM_RSIL = (36.0, 43.5)
+RCM_RPPD = (36.0, 2.25)
+BLEED_RPPD = (15.0, 10.12)
 
 # placement in um
 CAP_GAP = 2.0
 SPINE_WIDTH = 13.0
-RCM_WIDTH = 24.0
-DECAP_STRAP = 15.0
+RCM_WIDTH = 36.0
+BLEED_WIDTH = 15.0
 RING_METAL = 3.0
 RING_BOTTOM = 6.0
-DIODE_PITCH = 7.2
-DIODE_GAP = 2.0
-TIE_GAP = 1.0
-PIN_WIDTH = 24.0
+PIN_WIDTH = 36.0
 RING_ACTIV = 1.0
 RING_GAP = 1.5
 
@@ -58,7 +55,7 @@ STACK_TOP = 1.05
 # the same for the 6 x 6 stack with 3 x 3 top vias that lands a termination on its top plate
 TAP_STACK = 1.345
 TAP_STACK_TOP = 1.47
-# the same for an 8 x 8 stack with 4 x 4 top vias, on the decoupling capacitor
+# the same for an 8 x 8 stack with 4 x 4 top vias, on the bleeder's path
 WIDE_STACK = 1.83
 WIDE_STACK_TOP = 1.89
 # the same for the 16 x 16 stack with 8 x 8 top vias on the damping resistor's capacitor
@@ -76,11 +73,6 @@ side = layout.create_cell("alnis_ladder_side")
 LAYERS = {name: layout.layer(number, purpose) for name, (number, purpose) in {
     "Metal1": (8, 0), "Metal2": (10, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
     "Metal1.pin": (8, 2), "TopMetal1.pin": (126, 2)}.items()}
-
-kit = pya.Layout()
-kit.read(NPN_GDS)
-npn = layout.create_cell("npn13G2")
-npn.copy_tree(kit.cell("npn13G2"))
 
 
 def box(cell, layer, x1, y1, x2, y2):
@@ -215,8 +207,8 @@ box(top, "Metal1", -SPINE_WIDTH / 2, cdec_stack_y - WIDE_STACK, SPINE_WIDTH / 2,
 # decoupling capacitor on vtl, centred below the columns
 capacitor(top, CDEC_SIDE, -CDEC_SIDE / 2, cdec_top - CDEC_SIDE)
 stack(top, 0, cdec_stack_y, "Metal1", "TopMetal1", 8, 8, 4)
-box(top, "TopMetal1", -DECAP_STRAP / 2, cdec_top - 1.0,
-    DECAP_STRAP / 2, cdec_stack_y + WIDE_STACK_TOP)
+box(top, "TopMetal1", -BLEED_WIDTH / 2, cdec_top - 1.0,
+    BLEED_WIDTH / 2, cdec_stack_y + WIDE_STACK_TOP)
 cdec_bottom = cdec_top - CDEC_SIDE - MIM_METAL5
 block_bottom = cdec_bottom
 
@@ -229,7 +221,7 @@ resistor(top, "rsil", RCM_RSIL, -RCM_RSIL[0] / 2, rcm_rsil_y, False)
 box(top, "Metal1", -RCM_WIDTH / 2, rcm_rppd_y + RCM_RPPD[1] + RPPD_HEAD[0],
     RCM_WIDTH / 2, rcm_rsil_y - RSIL_HEAD[0])
 
-# metal2 doubles the spine from r_cm down to the decoupling stack
+# metal2 doubles the spine from r_cm down to the decoupling stack, which takes the bleeder's current
 overlay_bottom = caps["c7"][1] - TERM_RPPD[0] / 2
 overlay_top = rcm_rppd_y - RPPD_HEAD[1]
 # its centre is rounded to 10 nm, because a half-way point can fall on 2.5 nm, off the 5 nm grid
@@ -237,41 +229,31 @@ stack(top, 0, round((overlay_bottom + overlay_top) / 2, 2), "Metal1", "Metal2",
       int((SPINE_WIDTH - 0.5) / VIA_PITCH), int((overlay_top - overlay_bottom - 0.3) / VIA_PITCH))
 box(top, "Metal2", -SPINE_WIDTH / 2, cdec_stack_y, SPINE_WIDTH / 2, overlay_bottom + 1.0)
 
-# vcc bar above r_cm, wide enough for the diodes beside it
+# vcc bar above r_cm
 vcc_y = rcm_rsil_y + RCM_RSIL[1] + RSIL_HEAD[0]
-diode_inner = RCM_WIDTH / 2 + DIODE_GAP + 3.35
-diode_outer = diode_inner + DIODE_PITCH
-box(top, "Metal1", -diode_outer - 1.0, vcc_y, diode_outer + 1.0, vcc_y + 5.0)
+box(top, "Metal1", -RCM_WIDTH / 2, vcc_y, RCM_WIDTH / 2, vcc_y + 5.0)
 block_top = vcc_y + 5.0
 
-# diodes beside r_cm, two a side mirrored, tops under the vcc bar; the npn13G2 cell has its
-# collector bar at y 1.01 to 1.25, its base bar at -1.26 to -1.02 and its emitter pad on metal2
-diode_y = vcc_y - 3.78 - 0.5
-for sign in (1, -1):
-    for x in (sign * diode_inner, sign * diode_outer):
-        top.insert(pya.DCellInstArray(npn.cell_index(), pya.DCplxTrans(1, 0, False, x, diode_y)))
-        box(top, "Metal1", x - 0.975, diode_y - 1.26, x - 0.6, diode_y + 1.25)
-        box(top, "Metal1", x - 0.975, diode_y + 1.01, x + 0.975, vcc_y + 0.5)
-    # emitters on metal2 down beside r_cm to the vtl bar under its rppd
-    rail_x = sign * (RCM_WIDTH / 2 + 1.0)
-    box(top, "Metal2", rail_x, diode_y - 0.75, sign * (diode_outer + 0.925), diode_y + 0.75)
-    vtl_y = round((spine_top - 0.5 + rcm_rppd_y - RPPD_HEAD[0]) / 2, 2)
-    box(top, "Metal2", rail_x - 0.75, vtl_y - 0.6, rail_x + 0.75, diode_y + 0.75)
-    box(top, "Metal2", rail_x, vtl_y - 0.6, sign * (RCM_WIDTH / 2 - 5.0), vtl_y + 0.6)
-    stack(top, sign * (RCM_WIDTH / 2 - 2.5), vtl_y, "Metal1", "Metal2", 8, 2)
+# bleeder, vtl down to vss beside the decoupling capacitor; the group can go as a whole
+bleed_x = CDEC_SIDE / 2 + MIM_METAL5 + METAL5_SPACE + BLEED_WIDTH / 2
+bleed_stack_y = cdec_top - 1.0 - BLEED_WIDTH / 2
+stack(top, bleed_x, bleed_stack_y, "Metal1", "TopMetal1", 8, 8, 4)
+box(top, "TopMetal1", CDEC_SIDE / 2 - 1.0, bleed_stack_y - BLEED_WIDTH / 2,
+    bleed_x + WIDE_STACK_TOP, bleed_stack_y + BLEED_WIDTH / 2)
+bleed_top = bleed_stack_y - WIDE_STACK - 0.5 - RPPD_HEAD[1]
+resistor(top, "rppd", BLEED_RPPD, bleed_x - BLEED_RPPD[0] / 2, bleed_top - BLEED_RPPD[1], False)
+box(top, "Metal1", bleed_x - BLEED_WIDTH / 2, bleed_top + RPPD_HEAD[0],
+    bleed_x + BLEED_WIDTH / 2, bleed_stack_y + WIDE_STACK)
+bleed_bottom = bleed_top - BLEED_RPPD[1] - RPPD_HEAD[0]
+block_bottom = min(block_bottom, bleed_bottom - RPPD_HEAD[1])
+box(top, "Metal1", bleed_x - BLEED_WIDTH / 2, block_bottom - RING_GAP,
+    bleed_x + BLEED_WIDTH / 2, bleed_bottom)
 
-    # substrate tie under each pair of diodes, out to the side ring
-    tie_y = diode_y - 3.33 - TIE_GAP - RING_ACTIV
-    tie_inner = sign * (diode_inner + 3.35)
-    tie_outer = sign * (-ring_outer - RING_METAL)
-    tie_length = math.floor(abs(tie_inner - tie_outer) * 10) / 10
-    tie_start = min(tie_inner, tie_outer)
-    place(top, "ptap1", {"w": um(tie_length), "l": um(RING_ACTIV)}, tie_start, tie_y)
-    box(top, "Metal1", tie_inner, tie_y, sign * -ring_outer, tie_y + RING_ACTIV)
-
-# vcc pin on topmetal1 from the bar to the top edge of the block
+# vcc lands on the bar across the whole width of r_cm, so the metal1 down to its head carries
+# no more than its own width's rating
 vcc_stack_y = vcc_y + 2.5
-stack(top, 0, vcc_stack_y, "Metal1", "TopMetal1", 48, 8, 24, 2)
+vcc_stack = stack(top, 0, vcc_stack_y, "Metal1", "TopMetal1", 74, 8, 36, 2)
+print(f"vcc stack metal1 {2 * vcc_stack[0]:.2f} x {2 * vcc_stack[1]:.2f} um")
 
 # substrate tie ring on vss, with the vss pin at the bottom
 ring_top = block_top + RING_GAP
@@ -301,15 +283,16 @@ for x in (-CDEC_SIDE / 4, CDEC_SIDE / 4):
     box(top, "Metal5", x - 2.0, ring_bottom - RING_BOTTOM, x + 2.0, cdec_bottom + 0.1)
     stack(top, x, ring_bottom - RING_BOTTOM / 2, "Metal1", "Metal5", 3, 2)
 
-# supply pins on topmetal1 at the top and bottom edges
+# supply pins on topmetal1 at the top and bottom edges, vss straight under the bleeder
 block_edge_top = ring_top + RING_METAL
 block_edge_bottom = ring_bottom - RING_BOTTOM
 box(top, "TopMetal1", -PIN_WIDTH / 2, vcc_y, PIN_WIDTH / 2, block_edge_top)
 label("TopMetal1", "vcc", 0, block_edge_top - 1.0)
 vss_stack_y = block_edge_bottom + RING_BOTTOM / 2
-stack(top, 0, vss_stack_y, "Metal1", "TopMetal1", 16, 6, 8, 2)
-box(top, "TopMetal1", -PIN_WIDTH / 4, block_edge_bottom, PIN_WIDTH / 4, vss_stack_y + 1.05)
-label("TopMetal1", "vss", 0, block_edge_bottom + 1.0)
+vss_stack = stack(top, bleed_x, vss_stack_y, "Metal1", "TopMetal1", 30, 6, 14, 2)
+print(f"vss stack metal1 {2 * vss_stack[0]:.2f} x {2 * vss_stack[1]:.2f} um")
+box(top, "TopMetal1", bleed_x - BLEED_WIDTH / 2, block_edge_bottom, bleed_x + BLEED_WIDTH / 2, vss_stack_y + 1.05)
+label("TopMetal1", "vss", bleed_x, block_edge_bottom + 1.0)
 
 # ports of the ladder nodes: a1 and a7 on metal1 at the outer head of their termination, so the
 # tap stack sits in series with the capacitor only; a3 on its top plate; a5 at the damping head

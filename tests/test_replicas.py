@@ -8,9 +8,9 @@ ROOT = Path(__file__).resolve().parent.parent
 # bench instance -> ladder instance that it copies
 REPLICAS = {
     "benches/alnis_ladder_dc.sp": {name: name for name in (
-        "xrcm1", "xrcm2", "xrs1p", "xrs2p", "xrs1n", "xrs2n", "xrl1p", "xrl2p", "xrl1n", "xrl2n")},
+        "xrcm1", "xrcm2", "xrbl", "xrs1p", "xrs2p", "xrs1n", "xrs2n", "xrl1p", "xrl2p", "xrl1n", "xrl2n")},
     "benches/alnis_ladder_cap.sp": {"xterm1": "xrs1p", "xterm2": "xrs2p"},
-    "benches/levels.sp": {"xtc1": "xrs1p", "xtc2": "xrs2p"},
+    "benches/levels.sp": {"xtc1": "xrs1p", "xtc2": "xrs2p", "xrbl": "xrbl"},
 }
 
 INSTANCE = re.compile(r"^(x\w+)\s+(?:\S+\s+){3}(rsil|rppd|rhigh)\s+(.*)$", re.I)
@@ -28,8 +28,8 @@ def resistors(path):
 
 
 def test_instance_pattern():
-    line = "xrcm2 m1 vtl vss rppd w=24u l=2.5u b=0"
-    assert INSTANCE.match(line).groups()[:2] == ("xrcm2", "rppd")
+    line = "xrbl vtl vss vss rppd w=15u l=10.12u b=0"
+    assert INSTANCE.match(line).groups()[:2] == ("xrbl", "rppd")
     assert INSTANCE.match("xq1 c b e vss npn13G2 Nx=1") is None
 
 
