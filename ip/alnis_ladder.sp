@@ -13,17 +13,17 @@
 * wiring of each node in the extracted layout, every coupling counted to ground; the c5 branch is
 * d5 and a5 together. cw1 and cw7 are the extracted node minus the schematic one in the cap bench
 * of signoff/alnis_ladder.toml at tt
-.param cw1 = 5.97f
-.param cw3 = 3.77f
-.param cw5 = 8.39f
-.param cw7 = 11.51f
+.param cw1 = 5.87f
+.param cw3 = 2.94f
+.param cw5 = 13.10f
+.param cw7 = 10.79f
 
 * a termination's own capacitance seen from its ladder end, the rsil and rppd models' share at 1 ghz
 * (term_ff of the cap bench); c1 and c7 give it up
 .param cterm = 11.14f
 
 * the damping rsil's own capacitance, which the c5 branch read above its target in the cap bench
-.param cr5 = 1.56f
+.param cr5 = 1.28f
 
 * square mim side in um for a capacitance in fF (1.5 fF/um2 plus 0.04 fF/um of edge)
 .param side1 = {(-0.16+sqrt(0.0256+6*(c1-c1_absorbed-cw1-cterm)/1e-15))/3}
@@ -31,18 +31,21 @@
 .param side5 = {(-0.16+sqrt(0.0256+6*(c5-cw5-cr5)/1e-15))/3}
 .param side7 = {(-0.16+sqrt(0.0256+6*(c7-c7_absorbed-cw7-cterm)/1e-15))/3}
 
+* the damping rsil is drawn 1.72 um long, because its heads and the stack onto c5 add 0.75 ohm in
+* the rc extraction (doc/ladder_rc.rst) and the branch must read 6 ohm with them
+
 * positive side
 xc1p a1p vss cap_cmim w={side1*1u} l={side1*1u}
 xc3p a3p vss cap_cmim w={side3*1u} l={side3*1u}
 xc5p d5p vss cap_cmim w={side5*1u} l={side5*1u}
-xr5p a5p d5p vss rsil w=4u l=2.15u b=0
+xr5p a5p d5p vss rsil w=4u l=1.72u b=0
 xc7p a7p vss cap_cmim w={side7*1u} l={side7*1u}
 
 * negative side
 xc1n a1n vss cap_cmim w={side1*1u} l={side1*1u}
 xc3n a3n vss cap_cmim w={side3*1u} l={side3*1u}
 xc5n d5n vss cap_cmim w={side5*1u} l={side5*1u}
-xr5n a5n d5n vss rsil w=4u l=2.15u b=0
+xr5n a5n d5n vss rsil w=4u l=1.72u b=0
 xc7n a7n vss cap_cmim w={side7*1u} l={side7*1u}
 
 * terminations, 50 ohm each
@@ -62,13 +65,15 @@ xrl2n l1n vtl vss rppd w=10u l=1u b=0
 * the drop stays near 0.68 v in operation. while the pre-driver is still off at power-up the
 * bleeder alone keeps about 0.3 v across it, so the pair's collectors never sit at vcc
 * (doc, pre-driver power-up note)
-* 36 um wide, since it carries 26.7 ma at fast_hot and the metal1 into each head is rated 1 ma/um
-xrcm1 vcc m1 vss rsil w=36u l=43.5u b=0
-xrcm2 m1 vtl vss rppd w=36u l=2.25u b=0
+* 36 um wide, since it carries 26.7 ma at fast_hot and the metal1 into each head is rated 1 ma/um.
+* r_cm and the bleeder are 1.8% and 1.4% short of their values, which the vcc stack, the heads and
+* the spine make up in the rc extraction
+xrcm1 vcc m1 vss rsil w=36u l=42.8u b=0
+xrcm2 m1 vtl vss rppd w=36u l=2.2u b=0
 * bleeder vtl to vss, 180 ohm of rppd alone, 15 um wide for 11.7 ma at fast_hot. a third of rsil
 * at that width would be 127 um long. at the cold corners, which set the power-up drop, rppd alone
 * reads 4 to 6% above the composite
-xrbl vtl vss vss rppd w=15u l=10.12u b=0
+xrbl vtl vss vss rppd w=15u l=9.98u b=0
 xcdec vtl vss cap_cmim w=51.6u l=51.6u
 
 .ends alnis_ladder

@@ -16,21 +16,21 @@ GDS = "build/gds/alnis_ladder.gds"
 PNG = "doc/alnis_ladder_layout.png"
 
 # shunt capacitor sides in um, the .param values of ip/alnis_ladder.sp rounded to 10 nm
-C1_SIDE = 1.6
-C3_SIDE = 10.96
-C5_SIDE = 14.03
-C7_SIDE = 21.15
+C1_SIDE = 1.62
+C3_SIDE = 10.99
+C5_SIDE = 13.93
+C7_SIDE = 21.16
 CDEC_SIDE = 51.6
 
 # resistors (w, l) in um
 TERM_RSIL = (8.0, 18.15)
 TERM_RPPD = (10.0, 1.0)
-DAMP_RSIL = (4.0, 2.15)
+DAMP_RSIL = (4.0, 1.72)
 
 # common-mode resistor and bleeder, the parts most likely to change
-RCM_RSIL = (36.0, 43.5)
-RCM_RPPD = (36.0, 2.25)
-BLEED_RPPD = (15.0, 10.12)
+RCM_RSIL = (36.0, 42.8)
+RCM_RPPD = (36.0, 2.2)
+BLEED_RPPD = (15.0, 9.98)
 
 # placement in um
 CAP_GAP = 2.0
