@@ -33,7 +33,7 @@ vicm cvcc rcm 0
 xrcm1 rcm rcmm 0 rsil w=36u l=42.8u b=0
 xrcm2 rcmm cvtl 0 rppd w=36u l=2.2u b=0
 vibl cvtl rbl 0
-xrbl rbl 0 0 rppd w=15u l=9.98u b=0
+xrbl rbl 0 0 rppd w=17u l=11.35u b=0
 virsp cvtl rsp 0
 xrs2p rsp rspm 0 rppd w=10u l=1u b=0
 xrs1p rspm ca1p 0 rsil w=8u l=18.15u b=0

@@ -26,7 +26,7 @@ xts ts 0 0 rsil w=4u l=25.35u b=0
 * its own 0 v source
 ecvtl cvtl 0 xdut.xladder.vtl 0 1
 vibl cvtl bl 0
-xrbl bl 0 0 rppd w=15u l=9.98u b=0
+xrbl bl 0 0 rppd w=17u l=11.35u b=0
 
 .control
 op

@@ -70,10 +70,10 @@ xrl2n l1n vtl vss rppd w=10u l=1u b=0
 * the spine make up in the rc extraction
 xrcm1 vcc m1 vss rsil w=36u l=42.8u b=0
 xrcm2 m1 vtl vss rppd w=36u l=2.2u b=0
-* bleeder vtl to vss, 180 ohm of rppd alone, 15 um wide for 11.7 ma at fast_hot. a third of rsil
-* at that width would be 127 um long. at the cold corners, which set the power-up drop, rppd alone
-* reads 4 to 6% above the composite
-xrbl vtl vss vss rppd w=15u l=9.98u b=0
+* bleeder vtl to vss, 180 ohm of rppd alone, 17 um wide for 12.6 ma at fast_cold, where the strict
+* contact rule gives each head 0.88 ma/um. a third of rsil at that width would be 144 um long. at the
+* cold corners, which set the power-up drop, rppd alone reads 4 to 6% above the composite
+xrbl vtl vss vss rppd w=17u l=11.35u b=0
 xcdec vtl vss cap_cmim w=51.6u l=51.6u
 
 .ends alnis_ladder

@@ -30,13 +30,13 @@ DAMP_RSIL = (4.0, 1.72)
 # common-mode resistor and bleeder, the parts most likely to change
 RCM_RSIL = (36.0, 42.8)
 RCM_RPPD = (36.0, 2.2)
-BLEED_RPPD = (15.0, 9.98)
+BLEED_RPPD = (17.0, 11.35)
 
 # placement in um
 CAP_GAP = 2.0
 SPINE_WIDTH = 13.0
 RCM_WIDTH = 36.0
-BLEED_WIDTH = 15.0
+BLEED_WIDTH = 17.0
 RING_METAL = 3.0
 RING_BOTTOM = 6.0
 PIN_WIDTH = 36.0
@@ -289,7 +289,7 @@ block_edge_bottom = ring_bottom - RING_BOTTOM
 box(top, "TopMetal1", -PIN_WIDTH / 2, vcc_y, PIN_WIDTH / 2, block_edge_top)
 label("TopMetal1", "vcc", 0, block_edge_top - 1.0)
 vss_stack_y = block_edge_bottom + RING_BOTTOM / 2
-vss_stack = stack(top, bleed_x, vss_stack_y, "Metal1", "TopMetal1", 30, 6, 14, 2)
+vss_stack = stack(top, bleed_x, vss_stack_y, "Metal1", "TopMetal1", 34, 6, 16, 2)
 print(f"vss stack metal1 {2 * vss_stack[0]:.2f} x {2 * vss_stack[1]:.2f} um")
 box(top, "TopMetal1", bleed_x - BLEED_WIDTH / 2, block_edge_bottom, bleed_x + BLEED_WIDTH / 2, vss_stack_y + 1.05)
 label("TopMetal1", "vss", bleed_x, block_edge_bottom + 1.0)

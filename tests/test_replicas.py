@@ -28,7 +28,7 @@ def resistors(path):
 
 
 def test_instance_pattern():
-    line = "xrbl vtl vss vss rppd w=15u l=9.98u b=0"
+    line = "xrbl vtl vss vss rppd w=17u l=11.35u b=0"
     assert INSTANCE.match(line).groups()[:2] == ("xrbl", "rppd")
     assert INSTANCE.match("xq1 c b e vss npn13G2 Nx=1") is None
 

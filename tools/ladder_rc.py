@@ -2,6 +2,7 @@
 """Series resistance of the ladder's resistor paths in an RC-extracted alnis_ladder, against the schematic."""
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -58,6 +59,12 @@ def device_ohms(devices, corner):
     return {key: 1000 * float(values[str(index)]) for index, key in enumerate(keys)}
 
 
+def magic_heads(device):
+    # magic counts a head's bar contact as cuts on a 0.34 um pitch at 15 ohm each
+    width = float(device["w"].rstrip("u"))
+    return 2 * 15.0 / math.floor((width + 0.04) / 0.34)
+
+
 def effective(wires, ends_a, ends_b):
     # two-point resistance of the wiring between two groups of nodes, each group joined
     nodes = sorted({n for a, b, _ in wires for n in (a, b)} | set(ends_a) | set(ends_b))
@@ -95,10 +102,10 @@ def main():
         nets[base(a)].append((a, b, ohms))
     ohms = device_ohms(devices, args.corner)
 
-    def find(model, width, net):
-        # the device of this size with a terminal on this net, one per side picked by position
-        return [d for d in devices if d["model"] == model and d["w"] == width
-                and net in (base(d["plus"]), base(d["minus"]))]
+    def find(model, *nets):
+        # the device of this model with a terminal on each of these nets
+        return [d for d in devices if d["model"] == model
+                and all(net in (base(d["plus"]), base(d["minus"])) for net in nets)]
 
     def terminal(device, net):
         return device["plus"] if base(device["plus"]) == net else device["minus"]
@@ -109,17 +116,20 @@ def main():
             return 0.0
         return effective(nets[net], ends_a, ends_b)
 
+    heads = {}
+
     def values(chain):
         drawn = sum(ohms[(d["model"], d["w"], d["l"], d["postsim"])] for d in chain)
         schematic = sum(ohms[(d["model"], d["w"], d["l"], "0")] for d in chain)
+        heads[len(heads)] = sum(magic_heads(d) for d in chain)
         return drawn, schematic
 
     rows = []
     taps = {}
     for label, port, rsil_net, rppd_net in (("Rs", "a1", "s1", "s1"), ("RL", "a7", "l1", "l1")):
         for side in "pn":
-            rsil = next(d for d in find("rsil", "8u", port + side))
-            rppd = next(d for d in find("rppd", "10u", rppd_net + side))
+            rsil = next(d for d in find("rsil", port + side))
+            rppd = next(d for d in find("rppd", rppd_net + side))
             taps[(label, side)] = terminal(rppd, "vtl")
             drawn, schematic = values([rsil, rppd])
             head = net_ohms(port + side, {port + side}, {terminal(rsil, port + side)})
@@ -131,9 +141,9 @@ def main():
             if row[0] == label:
                 row.append(spine)
 
-    rcm_rsil = next(d for d in find("rsil", "36u", "vcc"))
-    rcm_rppd = next(d for d in find("rppd", "36u", "vtl"))
-    bleeder = next(d for d in find("rppd", "15u", "vtl"))
+    rcm_rsil = next(d for d in find("rsil", "vcc"))
+    rcm_rppd = next(d for d in find("rppd", "m1", "vtl"))
+    bleeder = next(d for d in find("rppd", "vtl", "vss"))
     all_taps = set(taps.values())
     drawn, schematic = values([rcm_rsil, rcm_rppd])
     rows.append(["R_CM", "", drawn, schematic,
@@ -146,20 +156,21 @@ def main():
                  net_ohms("vtl", {terminal(rcm_rppd, "vtl")}, {terminal(bleeder, "vtl")}),
                  net_ohms("vss", {vss_end}, {"vss"}), 0.0])
     for side in "pn":
-        damp = next(d for d in find("rsil", "4u", "a5" + side))
+        damp = next(d for d in find("rsil", "a5" + side))
         plate = next(c[1] for c in capacitors if base(c[1]) == "d5" + side)
         drawn, schematic = values([damp])
         rows.append(["damping", side, drawn, schematic,
                      net_ohms("a5" + side, {"a5" + side}, {terminal(damp, "a5" + side)}),
                      net_ohms("d5" + side, {terminal(damp, "d5" + side)}, {plate}), 0.0])
 
+    # wiring 1 to 3 run along the path; heads are magic's share of them at the resistor heads, and
+    # stacks is the rest, the vias and straps alone
     print(f"{'path':10s} {'device':>9s} {'schematic':>9s} {'wiring 1':>9s} {'wiring 2':>9s} {'wiring 3':>9s}"
-          f" {'total':>9s} {'wiring %':>9s} {'total/sch':>9s}")
-    for label, side, drawn, schematic, *wiring in rows:
+          f" {'heads':>9s} {'stacks':>9s} {'total':>9s} {'total/sch':>9s}")
+    for index, (label, side, drawn, schematic, *wiring) in enumerate(rows):
         total = drawn + sum(wiring)
-        extra = total - schematic
         print(f"{label + ' ' + side:10s} {drawn:9.3f} {schematic:9.3f} " + " ".join(f"{w:9.3f}" for w in wiring)
-              + f" {total:9.3f} {100 * extra / schematic:8.2f}% {total / schematic:9.4f}")
+              + f" {heads[index]:9.3f} {sum(wiring) - heads[index]:9.3f} {total:9.3f} {total / schematic:9.4f}")
 
 
 if __name__ == "__main__":
