@@ -16,7 +16,7 @@ va7n a7n 0 dc 1.8 ac 0
 
 * replica of one termination from its ladder end to ground; sizes must follow ip/alnis_ladder.sp
 vterm term 0 dc 0 ac 0
-xterm1 term termm 0 rsil w=8u l=18.15u b=0
+xterm1 term termm 0 rsil w=8.5u l=19.36u b=0
 xterm2 termm 0 0 rppd w=10u l=1u b=0
 
 .control

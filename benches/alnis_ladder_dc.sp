@@ -36,16 +36,16 @@ vibl cvtl rbl 0
 xrbl rbl 0 0 rppd w=17u l=11.35u b=0
 virsp cvtl rsp 0
 xrs2p rsp rspm 0 rppd w=10u l=1u b=0
-xrs1p rspm ca1p 0 rsil w=8u l=18.15u b=0
+xrs1p rspm ca1p 0 rsil w=8.5u l=19.36u b=0
 virsn cvtl rsn 0
 xrs2n rsn rsnm 0 rppd w=10u l=1u b=0
-xrs1n rsnm ca1n 0 rsil w=8u l=18.15u b=0
+xrs1n rsnm ca1n 0 rsil w=8.5u l=19.36u b=0
 virlp cvtl rlp 0
 xrl2p rlp rlpm 0 rppd w=10u l=1u b=0
-xrl1p rlpm ca7p 0 rsil w=8u l=18.15u b=0
+xrl1p rlpm ca7p 0 rsil w=8.5u l=19.36u b=0
 virln cvtl rln 0
 xrl2n rln rlnm 0 rppd w=10u l=1u b=0
-xrl1n rlnm ca7n 0 rsil w=8u l=18.15u b=0
+xrl1n rlnm ca7n 0 rsil w=8.5u l=19.36u b=0
 
 .control
 * 500 mvppd at the pins is the rated maximum; the pins take half of the source's step at dc

@@ -17,7 +17,7 @@ rload outp outn 100
 * one ladder termination (a third rsil, the rest rppd; sizes as in ip/alnis_ladder.sp) and the
 * same 50 ohm in rsil alone, each fed 1 mA, so that the two read in ohm
 ic1 0 tc dc 1m
-xtc1 tc tm 0 rsil w=8u l=18.15u b=0
+xtc1 tc tm 0 rsil w=8.5u l=19.36u b=0
 xtc2 tm 0 0 rppd w=10u l=1u b=0
 ic2 0 ts dc 1m
 xts ts 0 0 rsil w=4u l=25.35u b=0

@@ -13,14 +13,14 @@
 * wiring of each node in the extracted layout, every coupling counted to ground; the c5 branch is
 * d5 and a5 together. cw1 and cw7 are the extracted node minus the schematic one in the cap bench
 * of signoff/alnis_ladder.toml at tt
-.param cw1 = 5.87f
+.param cw1 = 5.96f
 .param cw3 = 2.94f
 .param cw5 = 13.10f
-.param cw7 = 10.79f
+.param cw7 = 10.45f
 
 * a termination's own capacitance seen from its ladder end, the rsil and rppd models' share at 1 ghz
 * (term_ff of the cap bench); c1 and c7 give it up
-.param cterm = 11.14f
+.param cterm = 12.48f
 
 * the damping rsil's own capacitance, which the c5 branch read above its target in the cap bench
 .param cr5 = 1.28f
@@ -50,15 +50,15 @@ xc7n a7n vss cap_cmim w={side7*1u} l={side7*1u}
 
 * terminations, 50 ohm each
 * a third of each is rsil so the composite moves about -15% to +20% over the corners.
-* the rsil is 8 um wide, since a held input puts 6.85 ma through an rs tap at slow_hot and the
-* metal1 into each head is rated 1 ma/um; the 10 um rppd already carries it
-xrs1p a1p s1p vss rsil w=8u l=18.15u b=0
+* the rsil is 8.5 um wide, since a held input puts 6.85 ma through an rs tap at slow_hot and the
+* strict contact rule gives each head 0.88 ma/um (25 contacts); the 10 um rppd already carries it
+xrs1p a1p s1p vss rsil w=8.5u l=19.36u b=0
 xrs2p s1p vtl vss rppd w=10u l=1u b=0
-xrl1p a7p l1p vss rsil w=8u l=18.15u b=0
+xrl1p a7p l1p vss rsil w=8.5u l=19.36u b=0
 xrl2p l1p vtl vss rppd w=10u l=1u b=0
-xrs1n a1n s1n vss rsil w=8u l=18.15u b=0
+xrs1n a1n s1n vss rsil w=8.5u l=19.36u b=0
 xrs2n s1n vtl vss rppd w=10u l=1u b=0
-xrl1n a7n l1n vss rsil w=8u l=18.15u b=0
+xrl1n a7n l1n vss rsil w=8.5u l=19.36u b=0
 xrl2n l1n vtl vss rppd w=10u l=1u b=0
 
 * common-mode drop, 26.9 ohm for both 7.5 ma pre-driver currents and the bleeder's 10.1 ma.

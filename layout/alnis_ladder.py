@@ -16,14 +16,14 @@ GDS = "build/gds/alnis_ladder.gds"
 PNG = "doc/alnis_ladder_layout.png"
 
 # shunt capacitor sides in um, the .param values of ip/alnis_ladder.sp rounded to 10 nm
-C1_SIDE = 1.62
+C1_SIDE = 1.3
 C3_SIDE = 10.99
 C5_SIDE = 13.93
-C7_SIDE = 21.16
+C7_SIDE = 21.14
 CDEC_SIDE = 51.6
 
 # resistors (w, l) in um
-TERM_RSIL = (8.0, 18.15)
+TERM_RSIL = (8.5, 19.36)
 TERM_RPPD = (10.0, 1.0)
 DAMP_RSIL = (4.0, 1.72)
 
