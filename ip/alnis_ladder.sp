@@ -16,7 +16,7 @@
 .param cw1 = 5.96f
 .param cw3 = 2.94f
 .param cw5 = 13.10f
-.param cw7 = 10.45f
+.param cw7 = 12.74f
 
 * a termination's own capacitance seen from its ladder end, the rsil and rppd models' share at 1 ghz
 * (term_ff of the cap bench); c1 and c7 give it up

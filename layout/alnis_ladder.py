@@ -19,7 +19,7 @@ PNG = "doc/alnis_ladder_layout.png"
 C1_SIDE = 1.3
 C3_SIDE = 10.99
 C5_SIDE = 13.93
-C7_SIDE = 21.14
+C7_SIDE = 21.1
 CDEC_SIDE = 51.6
 
 # resistors (w, l) in um
@@ -145,9 +145,10 @@ column_bottom = y + CAP_GAP
 cdec_top = column_bottom - CAP_GAP
 
 
-def top_plate_tap(y_centre, vias=4, top_vias=2, half=STACK_TOP, side_um=None):
+def top_plate_tap(y_centre, vias=4, top_vias=2, half=STACK_TOP, side_um=None, rows=None, top_rows=None):
     # top plate on topmetal1 down to metal1 just inside the column
-    stack(side, stack_x, y_centre, "Metal1", "TopMetal1", vias, vias, top_vias)
+    _, stack_half = stack(side, stack_x, y_centre, "Metal1", "TopMetal1", vias, rows or vias, top_vias, top_rows)
+    half = max(half, stack_half)
     reach = 1.0
     # the pcell draws a small cap's topmetal1 under the 1.64 um minimum, so the strap covers the
     # whole cap instead, no taller than the cap or the topmetal1 minimum to keep its space to the
@@ -157,9 +158,9 @@ def top_plate_tap(y_centre, vias=4, top_vias=2, half=STACK_TOP, side_um=None):
     box(side, "TopMetal1", cap_right - reach, y_centre - half, stack_x, y_centre + half)
 
 
-def termination(name, side_um):
+def termination(name, side_um, rows=6, top_rows=3):
     y_centre = caps[name][1]
-    top_plate_tap(y_centre, 6, 3, TAP_STACK_TOP, side_um)
+    top_plate_tap(y_centre, 6, 3, TAP_STACK_TOP, side_um, rows, top_rows)
     rail = TERM_RSIL[0] / 2
     box(side, "Metal1", stack_x - TAP_STACK, y_centre - rail, rsil_left - RSIL_HEAD[0], y_centre + rail)
     resistor(side, "rsil", TERM_RSIL, rsil_left, y_centre - rail, True)
@@ -172,7 +173,8 @@ def termination(name, side_um):
 
 # rs at c1, rl at c7
 termination("c1", C1_SIDE)
-termination("c7", C7_SIDE)
+# c7 lands through a stack as tall as the rail, since a 6 x 6 stack put 1.3 ohm in series with it
+termination("c7", C7_SIDE, 20, 9)
 
 # damping rsil between the c5 top plate and the a5 tap. the plate lands through a 16 x 16 stack
 # and a5 is taken at the far head on metal1, because a 4 x 4 stack at each end added 4.2 ohm to
@@ -277,6 +279,12 @@ place(top, "ptap1", {"w": um(span), "l": um(RING_ACTIV)}, left + margin, bottom_
 place(top, "ptap1", {"w": um(span), "l": um(RING_ACTIV)}, left + margin, bottom_activ)
 for x in (left + margin + RING_ACTIV, right - margin):
     place(top, "ptap1", {"w": um(height), "l": um(RING_ACTIV)}, x, bottom_activ + RING_ACTIV, 90)
+
+# both sides' bottom plates join the decoupling capacitor's on metal5, so the differential
+# return of the shunt capacitors does not run round the tie ring
+for sign in (1, -1):
+    box(top, "Metal5", -sign * ring_outer, cdec_top - 6.0, sign * (CDEC_SIDE / 2 + MIM_METAL5 - 1.0),
+        cdec_top + MIM_METAL5 + 1.0)
 
 # decoupling bottom plate to the bottom ring as well
 for x in (-CDEC_SIDE / 4, CDEC_SIDE / 4):
