@@ -132,5 +132,5 @@ only) and the input buffer, pre-driver and coil as schematic:
 Every corner lies within the 6.5 to 8.5 GHz aim, the lowest (slow_hot) 4.4% above 6.5 GHz. The
 sign-off runs simulate the drawn resistors without their wiring, so R_CM, the bleeder and the
 damping rsil are 1.3 to 12.5% below the values that the RC extraction gives them. With the ladder
-RC-extracted the bandwidth is 1.3 to 1.8% lower, 6.660 GHz at slow_hot to 7.223 GHz at fast_hot (Ladder
-RC extraction), still inside the aim.
+RC-extracted the bandwidth is 1.3 to 1.8% lower, from 6.660 GHz at slow_hot to 7.223 GHz at
+fast_hot (Ladder RC extraction), still inside the aim.
