@@ -16,29 +16,30 @@ GDS = "build/gds/alnis_ladder.gds"
 PNG = "doc/alnis_ladder_layout.png"
 
 # shunt capacitor sides in um, the .param values of ip/alnis_ladder.sp rounded to 10 nm
-C1_SIDE = 1.96
-C3_SIDE = 11.26
-C5_SIDE = 14.41
-C7_SIDE = 21.8
+C1_SIDE = 1.3
+C3_SIDE = 10.99
+C5_SIDE = 13.93
+C7_SIDE = 21.1
 CDEC_SIDE = 51.6
 
 # resistors (w, l) in um
-TERM_RSIL = (8.0, 18.15)
+TERM_RSIL = (8.5, 19.36)
 TERM_RPPD = (10.0, 1.0)
-DAMP_RSIL = (4.0, 2.15)
+DAMP_RSIL = (4.0, 1.72)
 
 # common-mode resistor and bleeder, the parts most likely to change
-RCM_RSIL = (36.0, 43.5)
-RCM_RPPD = (36.0, 2.25)
-BLEED_RPPD = (15.0, 10.12)
+RCM_RSIL = (36.0, 42.8)
+RCM_RPPD = (36.0, 2.2)
+BLEED_RPPD = (17.0, 11.35)
 
 # placement in um
 CAP_GAP = 2.0
 SPINE_WIDTH = 13.0
 RCM_WIDTH = 36.0
-BLEED_WIDTH = 15.0
+BLEED_WIDTH = 17.0
 RING_METAL = 3.0
-RING_BOTTOM = 16.0
+RING_BOTTOM = 6.0
+PIN_WIDTH = 36.0
 RING_ACTIV = 1.0
 RING_GAP = 1.5
 
@@ -57,6 +58,9 @@ TAP_STACK_TOP = 1.47
 # the same for an 8 x 8 stack with 4 x 4 top vias, on the bleeder's path
 WIDE_STACK = 1.83
 WIDE_STACK_TOP = 1.89
+# the same for the 16 x 16 stack with 8 x 8 top vias on the damping resistor's capacitor
+DAMP_STACK = 3.745
+DAMP_STACK_TOP = 3.57
 VIA_PITCH = 0.41
 
 
@@ -101,9 +105,14 @@ def resistor(cell, kind, size, x, y, horizontal):
         place(cell, kind, params, x, y)
 
 
-def stack(cell, x, y, bottom, top_layer, columns=4, rows=4, top_vias=2):
-    place(cell, "via_stack", {"b_layer": bottom, "t_layer": top_layer, "vn_columns": columns,
-                              "vn_rows": rows, "vt1_columns": top_vias, "vt1_rows": top_vias}, x, y)
+def stack(cell, x, y, bottom, top_layer, columns=4, rows=4, top_vias=2, top_rows=None):
+    params = {"b_layer": bottom, "t_layer": top_layer, "vn_columns": columns, "vn_rows": rows,
+              "vt1_columns": top_vias, "vt1_rows": top_vias if top_rows is None else top_rows}
+    place(cell, "via_stack", params, x, y)
+    # half width and half height of its metal1
+    device = layout.create_cell("via_stack", "SG13_dev", params)
+    bounds = device.dbbox_per_layer(LAYERS["Metal1"]) if bottom == "Metal1" else device.dbbox()
+    return bounds.width() / 2, bounds.height() / 2
 
 
 def label(layer, text, x, y):
@@ -136,20 +145,22 @@ column_bottom = y + CAP_GAP
 cdec_top = column_bottom - CAP_GAP
 
 
-def top_plate_tap(y_centre, vias=4, top_vias=2, half=STACK_TOP, side_um=None):
+def top_plate_tap(y_centre, vias=4, top_vias=2, half=STACK_TOP, side_um=None, rows=None, top_rows=None):
     # top plate on topmetal1 down to metal1 just inside the column
-    stack(side, stack_x, y_centre, "Metal1", "TopMetal1", vias, vias, top_vias)
+    _, stack_half = stack(side, stack_x, y_centre, "Metal1", "TopMetal1", vias, rows or vias, top_vias, top_rows)
+    half = max(half, stack_half)
     reach = 1.0
     # the pcell draws a small cap's topmetal1 under the 1.64 um minimum, so the strap covers the
-    # whole cap instead, no taller than the cap to keep its space to the next row
+    # whole cap instead, no taller than the cap or the topmetal1 minimum to keep its space to the
+    # next row
     if side_um is not None and side_um < 2 * half:
-        reach, half = side_um, side_um / 2
+        reach, half = side_um, max(side_um, 1.64) / 2
     box(side, "TopMetal1", cap_right - reach, y_centre - half, stack_x, y_centre + half)
 
 
-def termination(name, side_um):
+def termination(name, side_um, rows=6, top_rows=3):
     y_centre = caps[name][1]
-    top_plate_tap(y_centre, 6, 3, TAP_STACK_TOP, side_um)
+    top_plate_tap(y_centre, 6, 3, TAP_STACK_TOP, side_um, rows, top_rows)
     rail = TERM_RSIL[0] / 2
     box(side, "Metal1", stack_x - TAP_STACK, y_centre - rail, rsil_left - RSIL_HEAD[0], y_centre + rail)
     resistor(side, "rsil", TERM_RSIL, rsil_left, y_centre - rail, True)
@@ -162,17 +173,22 @@ def termination(name, side_um):
 
 # rs at c1, rl at c7
 termination("c1", C1_SIDE)
-termination("c7", C7_SIDE)
+# c7 lands through a stack as tall as the rail, since a 6 x 6 stack put 1.3 ohm in series with it
+termination("c7", C7_SIDE, 20, 9)
 
-# damping rsil between the c5 top plate and the a5 tap
+# damping rsil between the c5 top plate and the a5 tap. the plate lands through a 16 x 16 stack
+# and a5 is taken at the far head on metal1, because a 4 x 4 stack at each end added 4.2 ohm to
+# the 6 ohm in the rc extraction
 y5 = caps["c5"][1]
-top_plate_tap(y5)
 rail = DAMP_RSIL[0] / 2
-box(side, "Metal1", stack_x - STACK, y5 - rail, rsil_left - RSIL_HEAD[0], y5 + rail)
-resistor(side, "rsil", DAMP_RSIL, rsil_left, y5 - rail, True)
-a5_x = rsil_left + DAMP_RSIL[1] + RSIL_HEAD[2] + 0.4 + STACK
-stack(side, a5_x, y5, "Metal1", "TopMetal1")
-box(side, "Metal1", rsil_left + DAMP_RSIL[1] + RSIL_HEAD[0], y5 - rail, a5_x + STACK, y5 + rail)
+damp_stack_x = stack_x - TAP_STACK + DAMP_STACK
+stack(side, damp_stack_x, y5, "Metal1", "TopMetal1", 16, 16, 8)
+box(side, "TopMetal1", cap_right - 1.0, y5 - DAMP_STACK_TOP, damp_stack_x, y5 + DAMP_STACK_TOP)
+damp_left = damp_stack_x + DAMP_STACK + 0.4 + RSIL_HEAD[2]
+box(side, "Metal1", damp_stack_x, y5 - rail, damp_left - RSIL_HEAD[0], y5 + rail)
+resistor(side, "rsil", DAMP_RSIL, damp_left, y5 - rail, True)
+a5_x = damp_left + DAMP_RSIL[1] + RSIL_HEAD[0] + 0.5
+box(side, "Metal1", damp_left + DAMP_RSIL[1] + RSIL_HEAD[0], y5 - rail, a5_x + 0.5, y5 + rail)
 
 # bottom plates on one metal5 plane, tied down to the ring
 box(side, "Metal5", ring_outer, cdec_top + MIM_METAL5, plane_right, MIM_METAL5)
@@ -215,9 +231,9 @@ stack(top, 0, round((overlay_bottom + overlay_top) / 2, 2), "Metal1", "Metal2",
       int((SPINE_WIDTH - 0.5) / VIA_PITCH), int((overlay_top - overlay_bottom - 0.3) / VIA_PITCH))
 box(top, "Metal2", -SPINE_WIDTH / 2, cdec_stack_y, SPINE_WIDTH / 2, overlay_bottom + 1.0)
 
+# vcc bar above r_cm
 vcc_y = rcm_rsil_y + RCM_RSIL[1] + RSIL_HEAD[0]
 box(top, "Metal1", -RCM_WIDTH / 2, vcc_y, RCM_WIDTH / 2, vcc_y + 5.0)
-label("Metal1", "vcc", 0, vcc_y + 2.5)
 block_top = vcc_y + 5.0
 
 # bleeder, vtl down to vss beside the decoupling capacitor; the group can go as a whole
@@ -235,8 +251,13 @@ block_bottom = min(block_bottom, bleed_bottom - RPPD_HEAD[1])
 box(top, "Metal1", bleed_x - BLEED_WIDTH / 2, block_bottom - RING_GAP,
     bleed_x + BLEED_WIDTH / 2, bleed_bottom)
 
-# substrate tie ring on vss, wider at the bottom where the vss port is and the bleeder's current
-# crosses to it
+# vcc lands on the bar across the whole width of r_cm, so the metal1 down to its head carries
+# no more than its own width's rating
+vcc_stack_y = vcc_y + 2.5
+vcc_stack = stack(top, 0, vcc_stack_y, "Metal1", "TopMetal1", 74, 8, 36, 2)
+print(f"vcc stack metal1 {2 * vcc_stack[0]:.2f} x {2 * vcc_stack[1]:.2f} um")
+
+# substrate tie ring on vss, with the vss pin at the bottom
 ring_top = block_top + RING_GAP
 ring_bottom = block_bottom - RING_GAP
 left, right = ring_outer, -ring_outer
@@ -258,19 +279,37 @@ place(top, "ptap1", {"w": um(span), "l": um(RING_ACTIV)}, left + margin, bottom_
 place(top, "ptap1", {"w": um(span), "l": um(RING_ACTIV)}, left + margin, bottom_activ)
 for x in (left + margin + RING_ACTIV, right - margin):
     place(top, "ptap1", {"w": um(height), "l": um(RING_ACTIV)}, x, bottom_activ + RING_ACTIV, 90)
-label("Metal1", "vss", 0, ring_bottom - RING_BOTTOM / 2)
+
+# both sides' bottom plates join the decoupling capacitor's on metal5, so the differential
+# return of the shunt capacitors does not run round the tie ring
+for sign in (1, -1):
+    box(top, "Metal5", -sign * ring_outer, cdec_top - 6.0, sign * (CDEC_SIDE / 2 + MIM_METAL5 - 1.0),
+        cdec_top + MIM_METAL5 + 1.0)
 
 # decoupling bottom plate to the bottom ring as well
 for x in (-CDEC_SIDE / 4, CDEC_SIDE / 4):
     box(top, "Metal5", x - 2.0, ring_bottom - RING_BOTTOM, x + 2.0, cdec_bottom + 0.1)
     stack(top, x, ring_bottom - RING_BOTTOM / 2, "Metal1", "Metal5", 3, 2)
 
-# ports of the ladder nodes on the top plates, a5 on its tap
+# supply pins on topmetal1 at the top and bottom edges, vss straight under the bleeder
+block_edge_top = ring_top + RING_METAL
+block_edge_bottom = ring_bottom - RING_BOTTOM
+box(top, "TopMetal1", -PIN_WIDTH / 2, vcc_y, PIN_WIDTH / 2, block_edge_top)
+label("TopMetal1", "vcc", 0, block_edge_top - 1.0)
+vss_stack_y = block_edge_bottom + RING_BOTTOM / 2
+vss_stack = stack(top, bleed_x, vss_stack_y, "Metal1", "TopMetal1", 34, 6, 16, 2)
+print(f"vss stack metal1 {2 * vss_stack[0]:.2f} x {2 * vss_stack[1]:.2f} um")
+box(top, "TopMetal1", bleed_x - BLEED_WIDTH / 2, block_edge_bottom, bleed_x + BLEED_WIDTH / 2, vss_stack_y + 1.05)
+label("TopMetal1", "vss", bleed_x, block_edge_bottom + 1.0)
+
+# ports of the ladder nodes: a1 and a7 on metal1 at the outer head of their termination, so the
+# tap stack sits in series with the capacitor only; a3 on its top plate; a5 at the damping head
 for suffix, sign in (("p", 1), ("n", -1)):
-    for name in ("c1", "c3", "c7"):
-        x, y = caps[name]
-        label("TopMetal1", "a" + name[1] + suffix, sign * x, y)
-    label("TopMetal1", "a5" + suffix, sign * a5_x, y5)
+    for name in ("c1", "c7"):
+        label("Metal1", "a" + name[1] + suffix, sign * (rsil_left - 0.6), caps[name][1])
+    x, y = caps["c3"]
+    label("TopMetal1", "a3" + suffix, sign * x, y)
+    label("Metal1", "a5" + suffix, sign * a5_x, y5)
 
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
 layout.write(GDS)
