@@ -29,6 +29,15 @@ xqn10 outn in en vss npn13G2 Nx=1
 xrdeg1 ep dm vss rsil w=7u l=3.765u b=0
 xrdeg2 dm en vss rppd w=20u l=0.5u b=0
 
+* thermal cancellation across the degeneration, two mirrored branches of 630 ohm and 7.3 pf
+* the zero sits near 30 mhz, the thermal pole of the pair, and the 15 ohm falls to 14.3 ohm above it,
+* so the high-frequency gain rises by the 2.7% that heating adds at dc
+* rsil for its tc and corner spread, which follow the heating from fast_cold to slow_hot
+xrzp ep zp vss rsil w=1u l=80u b=0
+xczp zp en cap_cmim w=66u l=74u
+xrzn en zn vss rsil w=1u l=80u b=0
+xczn zn ep cap_cmim w=66u l=74u
+
 * split tails, 20 x nx=1 per side, 0.1 v on a shared emitter rsil
 xqtp1 ep vbn tep vss npn13G2 Nx=1
 xqtp2 ep vbn tep vss npn13G2 Nx=1

@@ -27,6 +27,8 @@ DEG_RPPD = (20.0, 0.5)
 TAIL_RSIL = (20.0, 17.82)
 BACK_RSIL = (20.0, 49.35)
 BACK_RPPD = (20.0, 2.27)
+COMP_RSIL = (1.0, 80.0)
+COMP_CAP = (66.0, 74.0)
 
 # npn13G2 cell, upright: pitch of abutted substrate rings, pin strips, emitter pad, ring edge
 PITCH = 5.8
@@ -89,6 +91,7 @@ RPPD_HEAD = (0.13, 0.43, 0.61)
 RESISTOR_GAP = 1.0
 # via column down the outer rppd head, below topmetal1 and on it (at least 1.64 um, TM1.a)
 HEAD_STACK = (1.3, 1.7)
+MIM_PLATE = 0.6
 TERMINAL_PAD = 1.2
 
 VIA = {"via1": 0.19, "via2": 0.19, "via3": 0.19, "via4": 0.19, "topvia1": 0.42, "cont": 0.16}
@@ -543,8 +546,7 @@ for side in ("p", "n"):
 stack("m1", "m3", -ring_x, vss_low, ring_x, vss_high)
 
 base_tracks = {net: track(net, *BASE_TRACK) for net in ("ip", "in")}
-for net in ("ep", "en"):
-    track(net, *EMITTER_LINK)
+emitter_tracks = {net: track(net, *EMITTER_LINK) for net in ("ep", "en")}
 for net in ("tep", "ten"):
     track(net, *TAIL_TRACK, high_metal="m5")
 for side in ("p", "n"):
@@ -562,6 +564,45 @@ for part in ("upper", "lower"):
 vbn_low = vss_high + GAP
 stack("m1", "m4", -half, vbn_low, half, vbn_low + TERMINAL_PAD)
 rect("m4", -half, vss_low, half, vbn_low + TERMINAL_PAD)
+
+
+# thermal cancellation below the ring: each rsil runs from its side's emitter link across the centre
+# to the top plate of the far capacitor, whose bottom plate is the other emitter; the p branch lies
+# above the n branch and is otherwise its mirror image
+rsil_w, rsil_l = COMP_RSIL
+cap_w, cap_l = COMP_CAP
+comp_pad = 2.0
+comp_rows = {"p": vss_low - 3.5, "n": vss_low - 7.5}
+cap_top = comp_rows["n"] - 0.5 - 1.0 - MIM_PLATE
+cap_bottom = cap_top - cap_l
+cap_inner = 1.5
+for side, net in (("p", "ep"), ("n", "en")):
+    row = comp_rows[side]
+    link_x1, link_x2 = mirrored(-EMITTER_LINK[1], -EMITTER_LINK[0], side)
+    body_left = -EMITTER_LINK[0] + 0.9
+    body_right = body_left + rsil_l
+    x1, x2 = mirrored(body_left, body_right, side)
+    place(pcell("rsil", COMP_RSIL), x2, row, 1)
+
+    # near end on the emitter link, which runs on down to a tab on this side's bottom plate
+    x1, x2 = mirrored(-EMITTER_LINK[1], body_left - RSIL_HEAD[0], side)
+    rect("m1", x1, row + 0.02, x2, row + rsil_w - 0.02)
+    stack("m1", "m4", link_x1, row - 0.5, link_x2, row - 0.5 + comp_pad)
+    rect("m4", link_x1, cap_top + MIM_PLATE, link_x2, emitter_tracks[net][2] + 0.5)
+    stack("m4", "m5", link_x1, cap_top + MIM_PLATE - 0.1, link_x2, cap_top + MIM_PLATE + comp_pad)
+
+    # far end up to topmetal1 and down onto the top plate of the other side's capacitor
+    x1, x2 = mirrored(body_right - RSIL_HEAD[0], body_right + 0.4 + comp_pad, side)
+    rect("m1", x1, row + 0.02, x2, row + rsil_w - 0.02)
+    x1, x2 = mirrored(body_right + 0.4, body_right + 0.4 + comp_pad, side)
+    stack("m1", "tm1", x1, row - 0.5, x2, row - 0.5 + comp_pad)
+    rect("tm1", x1, cap_top - 3.0, x2, row - 0.5 + comp_pad)
+
+    # capacitor of this side: its bottom plate is this side's emitter
+    x1, x2 = mirrored(-cap_inner - cap_w, -cap_inner, side)
+    place(layout.create_cell("cmim", "SG13_dev", {"w": f"{cap_w:g}u", "l": f"{cap_l:g}u"}), x1, cap_bottom)
+block_bottom = cap_bottom - MIM_PLATE
+rect("m4", -VBN_TRACK / 2, block_bottom, VBN_TRACK / 2, vss_low + 0.5)
 
 
 # ring of substrate ties, its lower side under the vss band
@@ -594,7 +635,7 @@ for net in ("ip", "in"):
     pin("m4", net, x1, low, x2, low + 2.0)
 pin("tm1", "vcc", -1.0, VCC_TOP - VCC_BUS, 1.0, VCC_TOP)
 pin("m3", "vss", -TAIL_X - 1.0, vss_low, -TAIL_X + 1.0, vss_high)
-pin("m4", "vbn", -half, vss_low, half, vss_low + RING_ACTIV)
+pin("m4", "vbn", -VBN_TRACK / 2, block_bottom, VBN_TRACK / 2, block_bottom + RING_ACTIV)
 
 
 for path in (GDS, PNG):
