@@ -144,3 +144,9 @@ Other rows
 The mid-band gain rises towards the DC gain (4.91 against 4.66 dB at tt), so the bandwidth against
 the DC gain rises from 6.68 to 7.01 GHz at tt. The integrated noise rises by about 2%, from the
 rsil branches' own noise above their zero.
+
+The step rows lose margin at fast_cold, where the cancellation is strongest. `signoff sim
+signoff/alnis.toml step --corner fast_cold` on commit 37c7d25 (extracted driver) reads an
+overshoot of 2.44% against the 2.5% limit, where the results table's run read 1.67%. At tt the
+overshoot is 0.30% and the undershoot 0.56%. power (160.5 mW at tt) and vce (1.325 V at tt,
+1.427 V at slow_cold) do not move.
