@@ -25,18 +25,24 @@ xqn10 outn in en vss npn13G2 Nx=1
 
 * degeneration, 15 ohm between the emitters for a gain near 1.8
 * composite like the back-terminations, so the gain holds over the corners
-* rsil 7 um wide for the 4.8 mA that a held input drives through it at fast_hot
-xrdeg1 ep dm vss rsil w=7u l=3.765u b=0
-xrdeg2 dm en vss rppd w=20u l=0.5u b=0
+* two halves of 30 ohm, one above the pair and one below it, each near the devices it serves
+* rsil 3.5 um wide for half of the 4.8 mA that a held input drives through it at fast_hot
+xrdeg1 ep dm vss rsil w=3.5u l=3.765u b=0
+xrdeg2 dm en vss rppd w=10u l=0.5u b=0
+xrdeg3 ep dl vss rsil w=3.5u l=3.765u b=0
+xrdeg4 dl en vss rppd w=10u l=0.5u b=0
 
-* thermal cancellation across the degeneration, two mirrored branches of 630 ohm and 7.3 pf
-* the zero sits near 30 mhz, the thermal pole of the pair, and the 15 ohm falls to 14.3 ohm above it,
-* so the high-frequency gain rises by the 2.7% that heating adds at dc
+* thermal cancellation across the degeneration, two mirrored branches of 630 ohm and 14.6 pf
+* the 15 ohm falls to 14.3 ohm above the branches' zero, so the high-frequency gain rises by the 2.7%
+* that heating adds at dc
+* 14.6 pf per branch, so the lift decays no faster than the heating builds up within a short step
 * rsil for its tc and corner spread, which follow the heating from fast_cold to slow_hot
 xrzp ep zp vss rsil w=1u l=80u b=0
-xczp zp en cap_cmim w=66u l=74u
+xczp1 zp en cap_cmim w=66u l=74u
+xczp2 zp en cap_cmim w=66u l=74u
 xrzn en zn vss rsil w=1u l=80u b=0
-xczn zn ep cap_cmim w=66u l=74u
+xczn1 zn ep cap_cmim w=66u l=74u
+xczn2 zn ep cap_cmim w=66u l=74u
 
 * split tails, 20 x nx=1 per side, 0.1 v on a shared emitter rsil
 xqtp1 ep vbn tep vss npn13G2 Nx=1

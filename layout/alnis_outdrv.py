@@ -22,13 +22,14 @@ COLUMNS = 10
 TAIL_ROWS = 2
 
 # resistors (w, l) in um
-DEG_RSIL = (7.0, 3.765)
-DEG_RPPD = (20.0, 0.5)
+DEG_RSIL = (3.5, 3.765)
+DEG_RPPD = (10.0, 0.5)
 TAIL_RSIL = (20.0, 17.82)
 BACK_RSIL = (20.0, 49.35)
 BACK_RPPD = (20.0, 2.27)
 COMP_RSIL = (1.0, 80.0)
 COMP_CAP = (66.0, 74.0)
+CAP_GAP = 1.0
 
 # npn13G2 cell, upright: pitch of abutted substrate rings, pin strips, emitter pad, ring edge
 PITCH = 5.8
@@ -62,6 +63,7 @@ BASE_BUS = 1.0
 TRUNK = (0.3, 1.8)
 CENTRE_TRUNK = (0.3, 3.3)
 DEG_PAD = 2.0
+DEG_PAD_X = 3.48
 SPLIT = 0.3
 VCC_BUS = 4.0
 VCC_STRAP = 4.0
@@ -356,26 +358,30 @@ for row in reversed(range(TAIL_ROWS)):
     above = below
 
 
-# degeneration on the centre line: rsil from ep down to dm, rppd from dm down to en, each reached
-# through the trunk pair on the centre line, which mirror each other; each pad is stacked to metal3
-# across the whole resistor, so that only via3 is confined to the trunk
-rsil_w, rsil_l = DEG_RSIL
-rppd_w, rppd_l = DEG_RPPD
-pad_x = rsil_w / 2 - 0.02
-y_pad = y - GROUP_GAP + GAP
-rsil_y = y_pad - DEG_PAD - RSIL_HEAD[1] - rsil_l
-place(pcell("rsil", DEG_RSIL), -rsil_w / 2, rsil_y)
-rect("m1", -pad_x, rsil_y + rsil_l + RSIL_HEAD[0], pad_x, y_pad)
-stack("m1", "m3", -pad_x, y_pad - DEG_PAD + 0.2, pad_x, y_pad)
-stack("m3", "m4", -CENTRE_TRUNK[1], y_pad - DEG_PAD + 0.2, -CENTRE_TRUNK[0], y_pad)
-rppd_y = rsil_y - RSIL_HEAD[2] - RESISTOR_GAP - RPPD_HEAD[2] - rppd_l
-place(pcell("rppd", DEG_RPPD), -rppd_w / 2, rppd_y)
-rect("m1", -pad_x, rppd_y + rppd_l + RPPD_HEAD[0], pad_x, rsil_y - RSIL_HEAD[0])
-en_pad = rppd_y - RPPD_HEAD[1] - DEG_PAD
-rect("m1", -pad_x, en_pad, pad_x, rppd_y - RPPD_HEAD[0])
-stack("m1", "m3", -pad_x, en_pad, pad_x, en_pad + DEG_PAD - 0.2)
-stack("m3", "m4", CENTRE_TRUNK[0], en_pad, CENTRE_TRUNK[1], en_pad + DEG_PAD - 0.2)
-y = en_pad - GROUP_GAP + GAP
+# degeneration in two halves on the centre line, one above the pair for the upper half of the array and
+# one below it for the lower half, so that no pair emitter reaches it through the link at the edge;
+# each is an rsil from ep down to its middle node and an rppd from there down to en, reached from the
+# centre trunks through pads stacked to metal3 across the whole resistor
+def degeneration(y):
+    rsil_w, rsil_l = DEG_RSIL
+    rppd_w, rppd_l = DEG_RPPD
+    y_pad = y - GROUP_GAP + GAP
+    rsil_y = y_pad - DEG_PAD - RSIL_HEAD[1] - rsil_l
+    place(pcell("rsil", DEG_RSIL), -rsil_w / 2, rsil_y)
+    rect("m1", -rsil_w / 2 + 0.02, rsil_y + rsil_l + RSIL_HEAD[0], rsil_w / 2 - 0.02, y_pad)
+    stack("m1", "m3", -DEG_PAD_X, y_pad - DEG_PAD + 0.2, DEG_PAD_X, y_pad)
+    buses.append(("ep", y_pad - DEG_PAD + 0.2, y_pad, -DEG_PAD_X, DEG_PAD_X, region))
+    rppd_y = rsil_y - RSIL_HEAD[2] - RESISTOR_GAP - RPPD_HEAD[2] - rppd_l
+    place(pcell("rppd", DEG_RPPD), -rppd_w / 2, rppd_y)
+    rect("m1", -rsil_w / 2 + 0.02, rppd_y + rppd_l + RPPD_HEAD[0], rsil_w / 2 - 0.02, rsil_y - RSIL_HEAD[0])
+    en_pad = rppd_y - RPPD_HEAD[1] - DEG_PAD
+    rect("m1", -rppd_w / 2 + 0.02, en_pad, rppd_w / 2 - 0.02, rppd_y - RPPD_HEAD[0])
+    stack("m1", "m3", -DEG_PAD_X, en_pad, DEG_PAD_X, en_pad + DEG_PAD - 0.2)
+    buses.append(("en", en_pad, en_pad + DEG_PAD - 0.2, -DEG_PAD_X, DEG_PAD_X, region))
+    return en_pad - GROUP_GAP + GAP
+
+
+y = degeneration(y)
 
 
 # pair, a cross-coupled quad: p on the upper left and lower right, n on the upper right and lower left
@@ -394,6 +400,7 @@ lower, lower_walls = pair_row(lower_y, 1)
 y = lower_y + BASE_STRIP[0]
 region = "lower"
 lower_channel, y = channel(y, [[split[1], ("in", BASE_BUS), ("ip", BASE_BUS)]], PAIR_GAP, GAP)
+y = degeneration(y)
 for devices, placed in ((upper, upper_channel), (lower, lower_channel)):
     for device in devices:
         stub(device, "base", placed[PAIR["base"][device.side]], BASE_STUB)
@@ -575,6 +582,7 @@ comp_pad = 2.0
 comp_rows = {"p": vss_low - 3.5, "n": vss_low - 7.5}
 cap_top = comp_rows["n"] - 0.5 - 1.0 - MIM_PLATE
 cap_bottom = cap_top - cap_l
+lower_cap_top = cap_bottom - 2 * MIM_PLATE - CAP_GAP
 cap_inner = 1.5
 for side, net in (("p", "ep"), ("n", "en")):
     row = comp_rows[side]
@@ -596,12 +604,17 @@ for side, net in (("p", "ep"), ("n", "en")):
     rect("m1", x1, row + 0.02, x2, row + rsil_w - 0.02)
     x1, x2 = mirrored(body_right + 0.4, body_right + 0.4 + comp_pad, side)
     stack("m1", "tm1", x1, row - 0.5, x2, row - 0.5 + comp_pad)
-    rect("tm1", x1, cap_top - 3.0, x2, row - 0.5 + comp_pad)
+    rect("tm1", x1, lower_cap_top - 3.0, x2, row - 0.5 + comp_pad)
 
     # capacitor of this side: its bottom plate is this side's emitter
     x1, x2 = mirrored(-cap_inner - cap_w, -cap_inner, side)
-    place(layout.create_cell("cmim", "SG13_dev", {"w": f"{cap_w:g}u", "l": f"{cap_l:g}u"}), x1, cap_bottom)
-block_bottom = cap_bottom - MIM_PLATE
+    # two capacitors in parallel on each side, each within the kit's area of one device, their bottom
+    # plates joined in metal5
+    capacitor = layout.create_cell("cmim", "SG13_dev", {"w": f"{cap_w:g}u", "l": f"{cap_l:g}u"})
+    place(capacitor, x1, cap_bottom)
+    place(capacitor, x1, lower_cap_top - cap_l)
+    rect("m5", x1 - MIM_PLATE, lower_cap_top + MIM_PLATE, x2 + MIM_PLATE, cap_bottom - MIM_PLATE)
+block_bottom = lower_cap_top - cap_l - MIM_PLATE
 rect("m4", -VBN_TRACK / 2, block_bottom, VBN_TRACK / 2, vss_low + 0.5)
 
 
