@@ -83,9 +83,13 @@ VBN_LINK = (66.6, 67.6)
 VCC_X = 67.0
 TAIL_X = 16.0
 
-# ring of substrate ties
+# ring of substrate ties, and tie rows across the array between the rows of devices
 RING_ACTIV = 1.0
 RING_GAP = 2.0
+RING_X = VBN_LINK[1] + RING_GAP + RING_ACTIV
+TIE = 0.6
+TIE_X = 28.0
+VBN_GAP = 1.0
 
 # head sizes of the kit's resistor pcells beyond the body: metal1 (inner, outer), implant
 RSIL_HEAD = (0.07, 0.33, 0.53)
@@ -227,6 +231,7 @@ class Device:
 
 # every bus as (net, y1, y2, x1, x2, region), for the trunks and the edge tracks
 buses = []
+ties = []
 region = None
 
 
@@ -236,6 +241,18 @@ def bus(net, y1, y2, x1=None, x2=None):
     x2 = right if x2 is None else x2
     stack("m2", "m3" if net in STRAPPED else "m2", x1, y1, x2, y2)
     buses.append((net, y1, y2, x1, x2, region))
+
+
+def tie(y1, y2, centre_gap):
+    """A row of substrate ties across the array, its metal1 out to the ring on both sides.
+
+    Only where no stub crosses the channel; the vbn track on the centre line needs a gap in the metal1."""
+    rect("activ", -TIE_X, y1, TIE_X, y2)
+    rect("psd", -TIE_X - 0.1, y1 - 0.1, TIE_X + 0.1, y2 + 0.1)
+    for x1, x2 in ((-RING_X, -centre_gap), (centre_gap, RING_X)) if centre_gap else ((-RING_X, RING_X),):
+        rect("m1", x1, y1, x2, y2)
+        vias("cont", max(x1, -TIE_X), y1, min(x2, TIE_X), y2)
+    ties.append((y1, y2))
 
 
 def channel(y_top, groups, top_gap=GAP, bottom_gap=GAP):
@@ -253,6 +270,9 @@ def channel(y_top, groups, top_gap=GAP, bottom_gap=GAP):
             width = parts[0][1]
             for part in parts:
                 net = part[0]
+                if net == "tie":
+                    tie(y - width, y, part[2])
+                    continue
                 x1, x2 = (part[2], part[3]) if len(part) == 4 else (None, None)
                 bus(net, y - width, y, x1, x2)
                 placed[net] = (y - width, y)
@@ -347,12 +367,12 @@ y = VCC_TOP - VCC_BUS - GROUP_GAP
 
 # upper tails, flipped: collectors down, bases up
 region = "upper"
-above, y = channel(y, [[("vbn", BASE_BUS)]])
+above, y = channel(y, [[("tie", TIE, 0)], [("vbn", BASE_BUS)]])
 for row in reversed(range(TAIL_ROWS)):
     y_row = y - TAIL_LINE[1]
     devices = tail_row(y_row, row, True)
     y = y_row - TAIL_LINE[1]
-    groups = [collector_group(row, True)] + ([[("vbn", BASE_BUS)]] if row else [])
+    groups = [collector_group(row, True)] + ([[("tie", TIE, VBN_GAP)], [("vbn", BASE_BUS)]] if row else [])
     below, y = channel(y, groups)
     tail_stubs(devices, below, above)
     above = below
@@ -388,7 +408,7 @@ y = degeneration(y)
 # its bases and emitters leave away from the middle band, where the collector walls face each other
 split = ((("ep", EMITTER_BUS, -ARRAY_X, -SPLIT), ("en", EMITTER_BUS, SPLIT, ARRAY_X)),
          (("en", EMITTER_BUS, -ARRAY_X, -SPLIT), ("ep", EMITTER_BUS, SPLIT, ARRAY_X)))
-upper_channel, y = channel(y, [[("in", BASE_BUS), ("ip", BASE_BUS), split[0]]], GAP, PAIR_GAP)
+upper_channel, y = channel(y, [[("tie", TIE, 0)], [("in", BASE_BUS), ("ip", BASE_BUS), split[0]]], GAP, PAIR_GAP)
 upper_y = y + BASE_STRIP[0]
 upper, upper_walls = pair_row(upper_y, 0)
 wall_low = upper_walls["p"][2]
@@ -399,7 +419,7 @@ lower_y = middle_y[-1] - WALL[1]
 lower, lower_walls = pair_row(lower_y, 1)
 y = lower_y + BASE_STRIP[0]
 region = "lower"
-lower_channel, y = channel(y, [[split[1], ("in", BASE_BUS), ("ip", BASE_BUS)]], PAIR_GAP, GAP)
+lower_channel, y = channel(y, [[split[1], ("in", BASE_BUS), ("ip", BASE_BUS)], [("tie", TIE, 0)]], PAIR_GAP, GAP)
 y = degeneration(y)
 for devices, placed in ((upper, upper_channel), (lower, lower_channel)):
     for device in devices:
@@ -492,7 +512,7 @@ for x1, x2 in ((gap_left - BRIDGE, gap_left), (gap_right, gap_right + BRIDGE)):
 
 # lower tails, upright: collectors up, bases down
 for row in range(TAIL_ROWS):
-    groups = ([[("vbn", BASE_BUS)]] if row else []) + [collector_group(row, False)]
+    groups = ([[("vbn", BASE_BUS)], [("tie", TIE, VBN_GAP)]] if row else []) + [collector_group(row, False)]
     placed, y = channel(y, groups)
     if row:
         tail_stubs(devices, collectors, placed)
@@ -500,7 +520,7 @@ for row in range(TAIL_ROWS):
     y_row = y - TAIL_LINE[1]
     devices = tail_row(y_row, row, False)
     y = y_row - TAIL_LINE[1]
-placed, y = channel(y, [[("vbn", BASE_BUS)]])
+placed, y = channel(y, [[("vbn", BASE_BUS)], [("tie", TIE, VBN_GAP)]])
 tail_stubs(devices, collectors, placed)
 TAIL_BOTTOM = y
 
@@ -539,7 +559,7 @@ tail_feed_low = tail_feed_high - TAIL_FEED
 tail_rsil_y = tail_feed_low - RSIL_HEAD[2] - 0.1 - rsil_l
 vss_high = tail_rsil_y - RSIL_HEAD[2] - 0.4
 vss_low = vss_high - VSS_BAND
-ring_x = VBN_LINK[1] + RING_GAP + RING_ACTIV
+ring_x = RING_X
 ring_top = block_top + RING_GAP + RING_ACTIV
 for side in ("p", "n"):
     x1, x2 = mirrored(-TAIL_X - rsil_w / 2, -TAIL_X + rsil_w / 2, side)
