@@ -100,6 +100,12 @@ HEAD_STACK = (1.3, 1.7)
 MIM_PLATE = 0.6
 TERMINAL_PAD = 1.2
 
+# ports: depth of each pin shape, the output risers (inner, outer edge, left side), and the windows of
+# the vss stack between the vbn track and the emitter links
+PIN = 2.0
+OUTPUT_RISER = (29.6, 32.0)
+VSS_WINDOWS = ((1.2, 57.9), (61.0, 70.5))
+
 VIA = {"via1": 0.19, "via2": 0.19, "via3": 0.19, "via4": 0.19, "topvia1": 0.42, "cont": 0.16}
 VIA_SPACE = {"via1": 0.29, "via2": 0.29, "via3": 0.29, "via4": 0.29, "topvia1": 0.42, "cont": 0.2}
 VIA_ENCLOSURE = {"via1": 0.06, "via2": 0.06, "via3": 0.06, "via4": 0.06, "topvia1": 0.42, "cont": 0.07}
@@ -658,18 +664,33 @@ for x1, y1, x2, y2 in (
     vias("cont", x1 + inset, y1, x2 - inset, y2)
 
 
-# ports
+# supply and output ports on topmetal1 at the block's edges: vcc and the outputs at the top, vss at
+# both ends of the band
+# vss: a topmetal1 strap over the whole band, stacked up from metal3 between the metal4 that crosses it
+rect("tm1", -ring_x, vss_low, ring_x, vss_high)
+for inner, outer in VSS_WINDOWS:
+    for side in ("p", "n"):
+        x1, x2 = mirrored(-outer, -inner, side)
+        stack("m3", "tm1", x1, vss_low, x2, vss_high)
+for side in ("p", "n"):
+    x1, x2 = mirrored(-ring_x, -ring_x + PIN, side)
+    pin("tm1", "vss", x1, vss_low, x2, vss_high)
+
+# vcc: the bus continues up between the back-termination rsils
+rect("tm1", vcc_stack[0], VCC_TOP - VCC_BUS, -vcc_stack[0], ring_top)
+pin("tm1", "vcc", vcc_stack[0], ring_top - PIN, -vcc_stack[0], ring_top)
+
+# outputs: a riser from the end of each upper wall, clear of the rppd's outer stack
 for side, net in (("p", "outp"), ("n", "outn")):
-    x1, x2, low, high = upper_walls[side]
-    x1, x2 = (x1, x1 + 2.0) if side == "p" else (x2 - 2.0, x2)
-    pin("tm1", net, x1, low, x2, high)
+    wall = upper_walls[side]
+    x1, x2 = mirrored(-OUTPUT_RISER[1], -OUTPUT_RISER[0], side)
+    rect("tm1", x1, wall[2], x2, ring_top)
+    pin("tm1", net, x1, ring_top - PIN, x2, ring_top)
+
 for net in ("ip", "in"):
     x1, x2, low = base_tracks[net]
     pin("m4", net, x1, low, x2, low + 2.0)
-pin("tm1", "vcc", -1.0, VCC_TOP - VCC_BUS, 1.0, VCC_TOP)
-pin("m3", "vss", -TAIL_X - 1.0, vss_low, -TAIL_X + 1.0, vss_high)
 pin("m4", "vbn", -VBN_TRACK / 2, block_bottom, VBN_TRACK / 2, block_bottom + RING_ACTIV)
-
 
 for path in (GDS, PNG):
     os.makedirs(os.path.dirname(path), exist_ok=True)
