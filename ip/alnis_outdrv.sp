@@ -22,6 +22,11 @@ xqn7 outn in en vss npn13G2 Nx=1
 xqn8 outn in en vss npn13G2 Nx=1
 xqn9 outn in en vss npn13G2 Nx=1
 xqn10 outn in en vss npn13G2 Nx=1
+* dummies at both ends of each pair row, every terminal on vss
+xqd1 vss vss vss vss npn13G2 Nx=1
+xqd2 vss vss vss vss npn13G2 Nx=1
+xqd3 vss vss vss vss npn13G2 Nx=1
+xqd4 vss vss vss vss npn13G2 Nx=1
 
 * degeneration, 15 ohm between the emitters for a gain near 1.8
 * composite like the back-terminations, so the gain holds over the corners

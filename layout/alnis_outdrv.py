@@ -37,6 +37,9 @@ COLLECTOR_STRIP = (1.02, 1.26)
 BASE_STRIP = (-1.25, -1.01)
 EMITTER_PAD = (0.925, -0.77, 0.785)
 RING_EDGE = 29.45
+# dummies at both ends of each pair row, base, emitter and collector shorted to vss in metal1
+DUMMY_SHORT = 0.3
+PAIR_RING_EDGE = RING_EDGE + PITCH
 
 # collector walls on topmetal1 along each half row, seen from the device, fed from each collector by a
 # small stack; magic counts the fringe of every layer of a stack, so the walls use one metal only
@@ -100,10 +103,10 @@ HEAD_STACK = (1.3, 1.7)
 MIM_PLATE = 0.6
 TERMINAL_PAD = 1.2
 
-# ports: depth of each pin shape, the output risers (inner, outer edge, left side), and the windows of
+# ports: depth of each pin shape, the output risers (beyond and within the rppd terminal), and the windows of
 # the vss stack between the vbn track and the emitter links
 PIN = 2.0
-OUTPUT_RISER = (29.6, 32.0)
+OUTPUT_RISER = (1.0, 1.4)
 VSS_WINDOWS = ((1.2, 57.9), (61.0, 70.5))
 
 VIA = {"via1": 0.19, "via2": 0.19, "via3": 0.19, "via4": 0.19, "topvia1": 0.42, "cont": 0.16}
@@ -238,6 +241,7 @@ class Device:
 # every bus as (net, y1, y2, x1, x2, region), for the trunks and the edge tracks
 buses = []
 ties = []
+dummies = []
 region = None
 
 
@@ -317,6 +321,11 @@ def pair_row(y, row):
         left = column < COLUMNS // 2
         side = ("p" if left else "n") if row == 0 else ("n" if left else "p")
         devices.append(Device(column_x(column), y, side, flipped))
+    for column in (-1, COLUMNS):
+        dummy = Device(column_x(column), y, "dummy", flipped)
+        low, high = dummy.span(BASE_STRIP[0], COLLECTOR_STRIP[1])
+        rect("m1", dummy.x - DUMMY_SHORT, low, dummy.x + DUMMY_SHORT, high)
+        dummies.append(dummy)
     walls = {}
     for side in ("p", "n"):
         members = [device for device in devices if device.side == side]
@@ -415,6 +424,7 @@ y = degeneration(y)
 split = ((("ep", EMITTER_BUS, -ARRAY_X, -SPLIT), ("en", EMITTER_BUS, SPLIT, ARRAY_X)),
          (("en", EMITTER_BUS, -ARRAY_X, -SPLIT), ("ep", EMITTER_BUS, SPLIT, ARRAY_X)))
 upper_channel, y = channel(y, [[("tie", TIE, 0)], [("in", BASE_BUS), ("ip", BASE_BUS), split[0]]], GAP, PAIR_GAP)
+pair_ties = [ties[-1]]
 upper_y = y + BASE_STRIP[0]
 upper, upper_walls = pair_row(upper_y, 0)
 wall_low = upper_walls["p"][2]
@@ -426,7 +436,12 @@ lower, lower_walls = pair_row(lower_y, 1)
 y = lower_y + BASE_STRIP[0]
 region = "lower"
 lower_channel, y = channel(y, [[split[1], ("in", BASE_BUS), ("ip", BASE_BUS)], [("tie", TIE, 0)]], PAIR_GAP, GAP)
+pair_ties.append(ties[-1])
 y = degeneration(y)
+for dummy, (tie_low, tie_high) in zip(dummies, [pair_ties[0]] * 2 + [pair_ties[1]] * 2):
+    strip_low, strip_high = dummy.span(*BASE_STRIP)
+    low, high = (strip_low, tie_high) if tie_low > strip_high else (tie_low, strip_high)
+    rect("m1", dummy.x - BASE_STUB / 2, low, dummy.x + BASE_STUB / 2, high)
 for devices, placed in ((upper, upper_channel), (lower, lower_channel)):
     for device in devices:
         stub(device, "base", placed[PAIR["base"][device.side]], BASE_STUB)
@@ -439,7 +454,7 @@ for devices, placed in ((upper, upper_channel), (lower, lower_channel)):
 rppd_w, rppd_l = BACK_RPPD
 rsil_w, rsil_l = BACK_RSIL
 band = upper_walls["p"][3] - rppd_w / 2
-rppd_x = -(RING_EDGE + RESISTOR_GAP + RPPD_HEAD[2])
+rppd_x = -(PAIR_RING_EDGE + RESISTOR_GAP + RPPD_HEAD[2])
 bp_pad = rppd_x - rppd_l - RPPD_HEAD[0]
 bp_stack = (bp_pad - 2.9, bp_pad - 0.3)
 strap = (-VCC_X, -VCC_X + VCC_STRAP)
@@ -475,7 +490,7 @@ for side in ("p", "n"):
     stack("m1", "tm1", x1, band - rppd_w / 2 + 0.1, x2, band + rppd_w / 2 - 0.1)
     terminal = rppd_x + RPPD_HEAD[0]
     wall = upper_walls[side]
-    x1, x2 = mirrored(terminal, column_x(0) - 1.4, side)
+    x1, x2 = mirrored(terminal, column_x(-1) - 1.2, side)
     stack("m1", "tm1", x1, wall[2], x2, wall[3])
     # the wall stack covers only the top 3 um of the rppd head, whose own metal1 is 0.3 um wide, so a
     # column of stacked vias runs down the rest of the head; a gap keeps its vias apart from the wall's
@@ -683,7 +698,7 @@ pin("tm1", "vcc", vcc_stack[0], ring_top - PIN, -vcc_stack[0], ring_top)
 # outputs: a riser from the end of each upper wall, clear of the rppd's outer stack
 for side, net in (("p", "outp"), ("n", "outn")):
     wall = upper_walls[side]
-    x1, x2 = mirrored(-OUTPUT_RISER[1], -OUTPUT_RISER[0], side)
+    x1, x2 = mirrored(terminal - OUTPUT_RISER[0], terminal + OUTPUT_RISER[1], side)
     rect("tm1", x1, wall[2], x2, ring_top)
     pin("tm1", net, x1, ring_top - PIN, x2, ring_top)
 
