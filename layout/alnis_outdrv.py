@@ -91,7 +91,7 @@ RING_ACTIV = 1.0
 RING_GAP = 2.0
 RING_X = VBN_LINK[1] + RING_GAP + RING_ACTIV
 TIE = 0.6
-TIE_X = 28.0
+TIE_X = 34.0
 VBN_GAP = 1.0
 
 # head sizes of the kit's resistor pcells beyond the body: metal1 (inner, outer), implant
