@@ -364,7 +364,9 @@ def tail_row(y, row, flipped):
 
 
 def collector_group(row, stubs_from_above):
-    near, far = ("en", "ep") if row % 2 == 0 else ("ep", "en")
+    # the order flips between the upper and the lower tails, so that vbn's nearest collector bus is en
+    # in one half and ep in the other
+    near, far = ("en", "ep") if (row % 2 == 0) == stubs_from_above else ("ep", "en")
     order = [near, far] if stubs_from_above else [far, near]
     return [(net, TAIL_BUS) for net in order]
 
