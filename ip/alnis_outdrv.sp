@@ -96,9 +96,9 @@ xrten ten vss vss rsil w=20u l=17.82u b=0
 
 * back-terminations, 50 ohm composite to vcc
 * a third in rsil, the rest in rppd, so return loss holds at slow_hot
-* 20 um wide for up to 17.8 mA within the kit's rating of the rppd body and of each head's metal1
-xrbp1 vcc bp vss rsil w=20u l=49.35u b=0
-xrbp2 bp outp vss rppd w=20u l=2.27u b=0
-xrbn1 vcc bn vss rsil w=20u l=49.35u b=0
-xrbn2 bn outn vss rppd w=20u l=2.27u b=0
+* 24 um wide, so that each head's contact bar, rated as the contacts that fit in it, carries 17.7 mA
+xrbp1 vcc bp vss rsil w=24u l=59.45u b=0
+xrbp2 bp outp vss rppd w=24u l=2.78u b=0
+xrbn1 vcc bn vss rsil w=24u l=59.45u b=0
+xrbn2 bn outn vss rppd w=24u l=2.78u b=0
 .ends alnis_outdrv

@@ -25,8 +25,8 @@ TAIL_ROWS = 2
 DEG_RSIL = (3.5, 3.765)
 DEG_RPPD = (10.0, 0.5)
 TAIL_RSIL = (20.0, 17.82)
-BACK_RSIL = (20.0, 49.35)
-BACK_RPPD = (20.0, 2.27)
+BACK_RSIL = (24.0, 59.45)
+BACK_RPPD = (24.0, 2.78)
 COMP_RSIL = (1.0, 80.0)
 COMP_CAP = (66.0, 74.0)
 CAP_GAP = 1.0
@@ -103,23 +103,27 @@ HEAD_STACK = (1.3, 1.7)
 MIM_PLATE = 0.6
 TERMINAL_PAD = 1.2
 
-# ports: depth of each pin shape, the output risers (beyond and within the rppd terminal), and the windows of
-# the vss stack between the vbn track and the emitter links
+# ports: depth of each pin shape, of the vss and vcc pads, the width of the vcc riser, the span of topvia2 on each upper wall from
+# the rppd terminal, and the windows of the vss stack between the vbn track and the emitter links
 PIN = 2.0
-OUTPUT_RISER = (1.0, 1.4)
+VSS_PORT = 6.0
+VCC_PORT = 4.0
+VCC_RISER = 8.0
+OUTPUT_VIAS = 4.0
 VSS_WINDOWS = ((1.2, 57.9), (61.0, 70.5))
 
-VIA = {"via1": 0.19, "via2": 0.19, "via3": 0.19, "via4": 0.19, "topvia1": 0.42, "cont": 0.16}
-VIA_SPACE = {"via1": 0.29, "via2": 0.29, "via3": 0.29, "via4": 0.29, "topvia1": 0.42, "cont": 0.2}
-VIA_ENCLOSURE = {"via1": 0.06, "via2": 0.06, "via3": 0.06, "via4": 0.06, "topvia1": 0.42, "cont": 0.07}
+VIA = {"via1": 0.19, "via2": 0.19, "via3": 0.19, "via4": 0.19, "topvia1": 0.42, "topvia2": 0.9, "cont": 0.16}
+VIA_SPACE = {"via1": 0.29, "via2": 0.29, "via3": 0.29, "via4": 0.29, "topvia1": 0.42, "topvia2": 1.06, "cont": 0.2}
+VIA_ENCLOSURE = {"via1": 0.06, "via2": 0.06, "via3": 0.06, "via4": 0.06, "topvia1": 0.42, "topvia2": 0.5, "cont": 0.07}
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
 VIAS = ["via1", "via2", "via3", "via4", "topvia1"]
 LAYER_NUMBERS = {
     "activ": (1, 0), "psd": (14, 0), "cont": (6, 0),
     "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
     "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0),
+    "topvia2": (133, 0), "tm2": (134, 0),
 }
-PIN_NUMBERS = {"m1": 8, "m2": 10, "m3": 30, "m4": 50, "m5": 67, "tm1": 126}
+PIN_NUMBERS = {"m1": 8, "m2": 10, "m3": 30, "m4": 50, "m5": 67, "tm1": 126, "tm2": 134}
 
 # nets of each stage by side
 PAIR = {"collector": {"p": "outp", "n": "outn"}, "base": {"p": "ip", "n": "in"},
@@ -455,7 +459,8 @@ for devices, placed in ((upper, upper_channel), (lower, lower_channel)):
 # along the band and feeds the upper wall from its outer head
 rppd_w, rppd_l = BACK_RPPD
 rsil_w, rsil_l = BACK_RSIL
-band = upper_walls["p"][3] - rppd_w / 2
+# the rppd is centred between the ip buses of the two pair channels, which cross its column
+band = (upper_channel["ip"][0] + lower_channel["ip"][1]) / 2
 rppd_x = -(PAIR_RING_EDGE + RESISTOR_GAP + RPPD_HEAD[2])
 bp_pad = rppd_x - rppd_l - RPPD_HEAD[0]
 bp_stack = (bp_pad - 2.9, bp_pad - 0.3)
@@ -681,8 +686,14 @@ for x1, y1, x2, y2 in (
     vias("cont", x1 + inset, y1, x2 - inset, y2)
 
 
-# supply and output ports on topmetal1 at the block's edges: vcc and the outputs at the top, vss at
-# both ends of the band
+# supply and output ports on topmetal2 at the block's edges, each on a pad stacked from topmetal1:
+# vcc at the top, vss at both ends of the band, the outputs at the sides level with the upper walls
+def port(net, x1, y1, x2, y2):
+    rect("tm2", x1, y1, x2, y2)
+    vias("topvia2", x1, y1, x2, y2)
+    pin("tm2", net, x1, y1, x2, y2)
+
+
 # vss: a topmetal1 strap over the whole band, stacked up from metal3 between the metal4 that crosses it
 rect("tm1", -ring_x, vss_low, ring_x, vss_high)
 for inner, outer in VSS_WINDOWS:
@@ -690,19 +701,23 @@ for inner, outer in VSS_WINDOWS:
         x1, x2 = mirrored(-outer, -inner, side)
         stack("m3", "tm1", x1, vss_low, x2, vss_high)
 for side in ("p", "n"):
-    x1, x2 = mirrored(-ring_x, -ring_x + PIN, side)
-    pin("tm1", "vss", x1, vss_low, x2, vss_high)
+    x1, x2 = mirrored(-ring_x, -ring_x + VSS_PORT, side)
+    port("vss", x1, vss_low, x2, vss_high)
 
 # vcc: the bus continues up between the back-termination rsils
-rect("tm1", vcc_stack[0], VCC_TOP - VCC_BUS, -vcc_stack[0], ring_top)
-pin("tm1", "vcc", vcc_stack[0], ring_top - PIN, -vcc_stack[0], ring_top)
+rect("tm1", -VCC_RISER / 2, VCC_TOP - VCC_BUS, VCC_RISER / 2, ring_top)
+port("vcc", -VCC_RISER / 2, ring_top - VCC_PORT, VCC_RISER / 2, ring_top)
 
-# outputs: a riser from the end of each upper wall, clear of the rppd's outer stack
+# outputs: topmetal2 from the outer end of each upper wall over the edge strap to the side
+terminal = rppd_x + RPPD_HEAD[0]
 for side, net in (("p", "outp"), ("n", "outn")):
     wall = upper_walls[side]
-    x1, x2 = mirrored(terminal - OUTPUT_RISER[0], terminal + OUTPUT_RISER[1], side)
-    rect("tm1", x1, wall[2], x2, ring_top)
-    pin("tm1", net, x1, ring_top - PIN, x2, ring_top)
+    x1, x2 = mirrored(-ring_x, terminal + OUTPUT_VIAS, side)
+    rect("tm2", x1, wall[2], x2, wall[3])
+    x1, x2 = mirrored(terminal, terminal + OUTPUT_VIAS, side)
+    vias("topvia2", x1, wall[2], x2, wall[3])
+    x1, x2 = mirrored(-ring_x, -ring_x + PIN, side)
+    pin("tm2", net, x1, wall[2], x2, wall[3])
 
 for net in ("ip", "in"):
     x1, x2, low = base_tracks[net]
