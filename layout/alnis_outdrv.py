@@ -109,7 +109,7 @@ PIN = 2.0
 VSS_PORT = 6.0
 VCC_PORT = 4.0
 VCC_RISER = 8.0
-OUTPUT_VIAS = 4.0
+OUTPUT_VIAS = 10.0
 VSS_WINDOWS = ((1.2, 57.9), (61.0, 70.5))
 
 VIA = {"via1": 0.19, "via2": 0.19, "via3": 0.19, "via4": 0.19, "topvia1": 0.42, "topvia2": 0.9, "cont": 0.16}
