@@ -803,8 +803,9 @@ Bounding box of each top cell, read with KLayout's database module from build/gd
    * - cell
      - matching
    * - alnis_outdrv
-     - pair as a cross-coupled quad, tails in checkerboard rows above and below, degeneration on
-       the centre line, back-terminations mirrored
+     - pair as a cross-coupled quad with a shorted dummy at each end of its rows, tails in
+       checkerboard rows above and below, degeneration in two halves on the centre line above and
+       below the pair, rows of substrate ties between the device rows, back-terminations mirrored
    * - alnis_bias
      - helper, reference diode, reference, fallback device and fallback helper in one row with the
        reference in the middle

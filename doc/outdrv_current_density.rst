@@ -1,21 +1,23 @@
 Output driver current density
 =============================
 
-The whole supply current of alnis_outdrv runs through one loop per side. It leaves the vcc bus
-through the back-termination rsil, which lies above the bus, comes down the edge strap as bp to
-the rppd in the middle band, and reaches the collector walls of outp and outn. From there it passes
-the pair to its emitters (ep, en), the split tails to their emitters (tep, ten) and the tail rsil to
-the vss band. While the input is held away from zero, a further current crosses from one emitter
-net to the other through the degeneration on the centre line. Every segment of these paths in
-layout/alnis_outdrv.py is compared here with the current rating that the kit gives for its layer,
-via or resistor.
+The supply current of alnis_outdrv enters at the vcc pin on the top edge and runs through one loop
+per side. It goes down the vcc riser to the inner head of the back-termination rsil, through the
+rsil to its outer head, down the edge strap as bp and along the middle band to the outer head of
+the rppd, and from the rppd's inner head up the head column to the collector walls of outp and
+outn. From the walls it passes the pair to its emitters (ep, en), the split tails to their emitters
+(tep, ten) and the tail rsil to the vss band, which a TopMetal1 strap takes to the vss pins at
+both ends. While the input is held away from zero, a further current crosses from one emitter net
+to the other through the two halves of the degeneration. The outputs carry only what the load
+takes. Every segment of these paths in layout/alnis_outdrv.py is compared here with the current
+rating that the kit gives for its layer, via, contact or resistor.
 
 Ratings
 -------
 
 The ratings are those of the SG13G2 Process Specification, Rev. 1.2, section 2.15 (Maximum Current
 Densities), stated for a lifetime of 11 years at 105 C, with the resistors from sections 2.7 (Rsil)
-and 2.8 (Rppd).
+and 2.8 (Rppd) and the device from section 3.1 (npn13g2).
 
 .. list-table::
    :header-rows: 1
@@ -32,6 +34,9 @@ and 2.8 (Rppd).
    * - TopMetal1
      - 15 mA/um
      - section 2.15, JMAXM6
+   * - TopMetal2
+     - 16 mA/um
+     - section 2.15, JMAXM7
    * - Contact
      - 0.3 mA each
      - section 2.15, JMAXCNT
@@ -41,31 +46,38 @@ and 2.8 (Rppd).
    * - TopVia1
      - 1.4 mA each
      - section 2.15, JMAXTVIA1
+   * - TopVia2
+     - 10 mA each
+     - section 2.15, JMAXTVIA2
    * - Rppd body
      - 1.2 mA/um of width
      - section 2.8, IMRPPD
    * - Rsil
-     - set by its contacts
+     - limited by its contacts
      - section 2.7
+   * - npn13G2 collector
+     - 3.5 mA
+     - section 3.1, NPN13G2_ICMAX
 
-Section 2.7 refers the rsil rating to section 2.9, which in this revision describes Rhigh, so the
-contact rating of section 2.15 is taken. The resistor PCells and the kit's npn13G2 cell draw one bar
-contact, 0.16 um wide, where the specification rates a square contact of that side. A bar is rated
-here at the same current density in its cross-section, 0.3 mA for each 0.16 um of its length
-(1.875 mA/um). That reading is this document's, not the kit's.
+Section 2.7 limits the rsil by its contacts, and section 2.15 rates a contact, not a contact bar.
+The resistor PCells draw one contact bar, 0.16 um wide, across each head. A bar is rated here as
+the square contacts that would fit in its length at the minimum contact space of 0.18 um (Cnt.b),
+that is one contact for each 0.34 um, 0.3 mA each. A bar of length L carries at most
+0.3 mA x floor((L + 0.18 um) / 0.34 um), about 0.88 mA/um. The rppd heads are rated the same way.
+The kit's npn13G2 cell also draws bar contacts, and it is rated as a device by its maximum
+collector current.
 
-A resistor head is fed through Metal1 no wider than the head, so the Metal1 rating, not the contact,
-sets the width of every resistor in the loop.
+A resistor head is fed through Metal1 no wider than the head, so the Metal1 rating and the bar
+together set the width of every resistor in the loop.
 
 Currents
 --------
 
 The currents are DC operating points of the schematic of the whole channel with a 100 ohm load, from
-`signoff sim signoff/alnis_outdrv.toml dc --corner fast_hot --schematic` and the same with
-`--corner slow_hot`, on commit fdbd02d. The input is once at rest and once held at the rated maximum
-of 500 mVppd at the pins, as a long run of equal bits holds it. Both hot corners are at 105 C, and
-slow_hot (2.375 V) draws more than fast_hot (2.625 V), since its tails carry 15.8 mA per side against
-14.9 mA.
+`signoff sim signoff/alnis_outdrv.toml dc --corner slow_hot,fast_hot --schematic` on commit
+b061755. The input is once at rest and once held at the rated maximum of 500 mVppd at the pins, as
+a long run of equal bits holds it. Both hot corners are at 105 C, and slow_hot draws more than
+fast_hot, so every segment is judged at the larger of the two.
 
 .. list-table::
    :header-rows: 1
@@ -76,59 +88,96 @@ slow_hot (2.375 V) draws more than fast_hot (2.625 V), since its tails carry 15.
      - slow_hot, rest
      - slow_hot, held
    * - back-termination of one side
-     - 14.86
-     - 17.29
-     - 15.68
-     - 17.70
+     - 14.92
+     - 17.34
+     - 15.75
+     - 17.77
+   * - both back-terminations (vcc)
+     - 29.84
+     - 29.84
+     - 31.49
+     - 31.48
    * - collectors of one side
-     - 14.86
-     - 19.68
-     - 15.68
-     - 20.17
+     - 14.92
+     - 19.72
+     - 15.75
+     - 20.26
    * - largest pair collector
      - 1.49
      - 1.97
      - 1.57
-     - 2.02
+     - 2.03
    * - tails of one side
-     - 14.89
-     - 14.91
-     - 15.76
-     - 15.79
+     - 14.94
+     - 14.97
+     - 15.83
+     - 15.85
+   * - both tails (vss)
+     - 29.89
+     - 29.89
+     - 31.66
+     - 31.65
    * - largest tail collector
-     - 0.74
+     - 0.75
      - 0.75
      - 0.79
      - 0.79
-   * - degeneration
+   * - degeneration, both halves
      - 0
-     - 4.81
+     - 4.80
      - 0
-     - 4.56
+     - 4.58
    * - 100 ohm load
      - 0
-     - 2.39
+     - 2.38
      - 0
-     - 2.48
+     - 2.49
 
 The degeneration current is the difference between the tails and the collectors of the side whose
-pair carries less. That side's pair emitters carry a little more than its collectors, so the figure
-is an upper bound. Taken on the other side it reads 4.76 mA at fast_hot and 4.39 mA at slow_hot,
-and the pair's base currents (0.05 mA for both sides together) account for the difference.
+pair carries less, an upper bound by the base currents. The two halves of the degeneration have
+the same value and each carries half of it, 2.40 mA at fast_hot.
 
-A half row carries half of its side's collectors. The five trunks of a half row are taken to share
-its emitter current evenly, and a centre trunk next to a degeneration pad is charged with the whole
-degeneration current. The degeneration pads lie in the upper half, so the tails of the lower half
-row exchange their share of the degeneration current, about half of it, through the emitter link at
-the edge.
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer and place
+     - Drawn
+     - Rated (mA)
+     - Worst case (mA)
+     - Use
+   * - vcc
+     - TopMetal2, top edge, centre
+     - 8 x 4 um on 8 TopVia2
+     - 80
+     - 31.5, slow_hot
+     - 39%
+   * - vss (two)
+     - TopMetal2, left and right ends of the vss band
+     - 6 x 6 um each on 9 TopVia2
+     - 90 each
+     - 31.7, slow_hot
+     - 35%
+   * - outp, outn
+     - TopMetal2, left and right edges, level with the upper walls
+     - 3 um wide from the wall to the edge, on 5 TopVia2
+     - 48
+     - 2.49, slow_hot
+     - 5%
+
+The rating of each pin is the smaller of its TopVia2 and its TopMetal2. Either vss pin alone can
+carry the whole tail current, so the level above may join one or both. The outputs carry only the
+load's current at DC, and the collectors' current returns through vcc and vss.
 
 Paths
 -----
 
 Each segment is judged at the largest current of the table above. Widths and via counts are those
-of layout/alnis_outdrv.py on commit fdbd02d, with the counts read from the drawn GDS (on commit
-3f28791 for the segments that fdbd02d left as they were). The capacity is the rating times the width
-or the count, and two layers in parallel add.
+of layout/alnis_outdrv.py on commit 8767dfd, with the counts read from the drawn GDS. The capacity
+is the rating times the width or the count, and two layers in parallel add.
 
 .. list-table::
    :header-rows: 1
@@ -139,228 +188,216 @@ or the count, and two layers in parallel add.
      - Capacity (mA)
      - Current (mA)
      - Use
+   * - vcc riser
+     - vcc
+     - TopMetal1, 8.0 um
+     - 120
+     - 31.49
+     - 26%
    * - vcc bus, each half
      - vcc
      - TopMetal1, 4.0 um
      - 60
-     - 17.70
+     - 17.77
      - 30%
    * - stack at the inner rsil head
      - vcc
-     - 46 TopVia1
-     - 64.4
-     - 17.70
-     - 27%
+     - 54 TopVia1
+     - 75.6
+     - 17.77
+     - 24%
    * - stack at the inner rsil head
      - vcc
-     - 205 of each of Via1 to Via4
-     - 82
-     - 17.70
-     - 22%
+     - 245 of each of Via1 to Via4
+     - 98
+     - 17.77
+     - 18%
    * - Metal1 into each rsil head
      - vcc, bp
-     - Metal1, 19.96 um
-     - 19.96
-     - 17.70
-     - 89%
-   * - rsil heads (20 x 49.35 um)
+     - Metal1, 23.96 um
+     - 23.96
+     - 17.77
+     - 74%
+   * - rsil heads (24 x 59.45 um)
      - vcc, bp
-     - bar contact, 19.86 um
-     - 37.2
-     - 17.70
-     - 48%
+     - contact bar, 23.86 um (70 contacts)
+     - 21.0
+     - 17.77
+     - 85%
    * - stack at the outer rsil head
      - bp
-     - 46 TopVia1, 205 of each of Via1 to Via4
-     - 64.4
-     - 17.70
-     - 27%
+     - 54 TopVia1, 245 of each of Via1 to Via4
+     - 75.6
+     - 17.77
+     - 24%
    * - edge strap and band feed
      - bp
      - TopMetal1, 4.0 um
      - 60
-     - 17.70
+     - 17.77
      - 30%
-   * - stack at the inner rppd head
+   * - stack at the outer rppd head
      - bp
-     - 46 TopVia1, 205 of each of Via1 to Via4
-     - 64.4
-     - 17.70
-     - 27%
+     - 54 TopVia1, 245 of each of Via1 to Via4
+     - 75.6
+     - 17.77
+     - 24%
    * - Metal1 into each rppd head
      - bp, outp, outn
-     - Metal1, 19.96 um
-     - 19.96
-     - 17.70
-     - 89%
-   * - rppd body (20 x 2.27 um)
-     - bp, outp, outn
-     - 20 um wide
-     - 24.0
-     - 17.70
+     - Metal1, 23.96 um
+     - 23.96
+     - 17.77
      - 74%
+   * - rppd body (24 x 2.78 um)
+     - bp, outp, outn
+     - 24 um wide
+     - 28.8
+     - 17.77
+     - 62%
    * - rppd heads
      - bp, outp, outn
-     - bar contact, 19.86 um
-     - 37.2
-     - 17.70
-     - 48%
-   * - column down the outer rppd head and wall stack
+     - contact bar, 23.86 um (70 contacts)
+     - 21.0
+     - 17.77
+     - 85%
+   * - head column and wall stack at the inner rppd head
      - outp, outn
-     - 28 TopVia1
-     - 39.2
-     - 17.70
-     - 45%
-   * - column down the outer rppd head and wall stack
+     - 30 TopVia1
+     - 42
+     - 17.77
+     - 42%
+   * - head column and wall stack at the inner rppd head
      - outp, outn
-     - 147 of each of Via1 to Via4
-     - 58.8
-     - 17.70
-     - 30%
-   * - column down the outer rppd head
+     - 156 of each of Via1 to Via4
+     - 62.4
+     - 17.77
+     - 28%
+   * - head column
      - outp, outn
      - TopMetal1, 1.7 um
      - 25.5
-     - 17.70
-     - 69%
+     - 17.77
+     - 70%
    * - collector walls
      - outp, outn
      - TopMetal1, 3.0 um
      - 45
-     - 20.17
+     - 20.26
      - 45%
    * - crossing in the middle band
      - outp, outn
      - TopMetal1, 1.7 um
      - 25.5
-     - 10.09
+     - 10.13
      - 40%
    * - bridge of outn under outp
      - outn
      - Metal4 and Metal5, 3.0 um each
      - 12
-     - 10.09
+     - 10.13
      - 84%
    * - ends of that bridge
      - outn
      - 9 TopVia1 each
      - 12.6
-     - 10.09
+     - 10.13
      - 80%
    * - collector pad of one device
      - outp, outn
      - 2 TopVia1
      - 2.8
-     - 2.02
+     - 2.03
      - 72%
    * - collector pad of one device
      - outp, outn
      - 6 of each of Via1 to Via4
      - 2.4
-     - 2.02
-     - 84%
+     - 2.03
+     - 85%
    * - collector strap of one device
      - outp, outn
      - Metal1, 2.3 um
      - 2.3
-     - 2.02
+     - 2.03
      - 88%
-   * - collector contact of the kit's npn13G2 cell
+   * - collector of the kit's npn13G2 cell
      - outp, outn
-     - bar contact, 1.65 um
-     - 3.1
-     - 2.02
-     - 65%
+     - device
+     - 3.5
+     - 2.03
+     - 58%
    * - emitter jog of one pair device
      - ep, en
      - Metal2, 1.85 um
      - 3.7
-     - 2.02
+     - 2.03
      - 55%
-   * - trunk from the emitter bus to the tail collectors, all but the centre pair
+   * - trunk from the emitter bus to the tail collectors
      - ep, en
      - Metal4, 1.5 um
      - 3.0
-     - 2.02
-     - 67%
+     - 2.03
+     - 68%
    * - that trunk over a bus
      - ep, en
      - 12 Via3
      - 4.8
-     - 2.02
+     - 2.03
      - 42%
    * - collector stub of one tail device
      - ep, en
      - Metal1, 1.6 um
      - 1.6
      - 0.79
-     - 49%
-   * - Metal1 into the degeneration heads, input held
-     - ep, dm, en
-     - Metal1, 6.96 um
-     - 6.96
-     - 4.81
+     - 50%
+   * - Metal1 into each degeneration rsil head, input held
+     - ep, dm, dl
+     - Metal1, 3.46 um
+     - 3.46
+     - 2.40
      - 69%
-   * - degeneration rsil heads (7 x 3.765 um), input held
-     - ep, dm
-     - bar contact, 6.86 um
-     - 12.9
-     - 4.81
-     - 37%
-   * - degeneration rppd body (20 x 0.5 um), input held
-     - dm, en
-     - 20 um wide
-     - 24.0
-     - 4.81
+   * - degeneration rsil heads (3.5 x 3.765 um, each half), input held
+     - ep, dm, dl
+     - contact bar, 3.36 um (10 contacts)
+     - 3.0
+     - 2.40
+     - 80%
+   * - degeneration rppd body (10 x 0.5 um, each half), input held
+     - dm, dl, en
+     - 10 um wide
+     - 12
+     - 2.40
      - 20%
    * - degeneration rppd heads, input held
-     - dm, en
-     - bar contact, 19.86 um
-     - 37.2
-     - 4.81
-     - 13%
-   * - degeneration pads, stacked to Metal3 across the resistor, input held
+     - dm, dl, en
+     - contact bar, 9.86 um (29 contacts)
+     - 8.7
+     - 2.40
+     - 28%
+   * - degeneration pads, stacked to Metal3, input held
      - ep, en
      - 56 of each of Via1 and Via2
      - 22.4
-     - 4.81
-     - 21%
+     - 2.40
+     - 11%
    * - degeneration pads to the centre trunk, input held
      - ep, en
      - 24 Via3
      - 9.6
-     - 4.81
-     - 50%
+     - 2.40
+     - 25%
    * - centre trunks, input held
      - ep, en
      - Metal4, 3.0 um
      - 6.0
-     - 4.81
-     - 80%
-   * - centre trunk over a bus, input held
-     - ep, en
-     - 24 Via3
-     - 9.6
-     - 4.81
-     - 50%
+     - 2.40
+     - 40%
    * - tail collector and pair emitter buses, input held
      - ep, en
      - Metal2 and Metal3, 2.0 um each
      - 8.0
-     - 4.81
-     - 60%
-   * - emitter link at the edge, input held
-     - ep, en
-     - Metal4, 2.0 um
-     - 4.0
      - 2.40
-     - 60%
-   * - that link over a bus, input held
-     - ep, en
-     - 16 Via3
-     - 6.4
-     - 2.40
-     - 38%
+     - 30%
    * - emitter jog of one tail device
      - tep, ten
      - Metal2, 1.85 um
@@ -371,188 +408,132 @@ or the count, and two layers in parallel add.
      - tep, ten
      - Metal2 and Metal3, 2.0 um each
      - 8.0
-     - 3.95
-     - 49%
+     - 3.96
+     - 50%
    * - tail track at the edge
      - tep, ten
      - Metal4 and Metal5, 5.0 um each
      - 20
-     - 15.79
+     - 15.85
      - 79%
    * - tail feed to the rsil
      - tep, ten
      - Metal2 and Metal3, 8.0 um each
      - 32
-     - 15.79
-     - 49%
-   * - Metal1 into the tail rsil heads
+     - 15.85
+     - 50%
+   * - Metal1 into each tail rsil head
      - tep, ten, vss
      - Metal1, 19.96 um
      - 19.96
-     - 15.79
+     - 15.85
      - 79%
    * - tail rsil heads (20 x 17.82 um)
      - tep, ten, vss
-     - bar contact, 19.86 um
-     - 37.2
-     - 15.79
-     - 42%
-   * - vss band
+     - contact bar, 19.86 um (58 contacts)
+     - 17.4
+     - 15.85
+     - 91%
+   * - stack from the band to the vss strap, over each tail rsil
      - vss
-     - Metal1 to Metal3, 6.0 um each
-     - 30
-     - 15.79
-     - 53%
+     - 402 TopVia1, 1416 of each of Via3 and Via4
+     - 563
+     - 15.85
+     - 3%
+   * - vss strap over the band
+     - vss
+     - TopMetal1, 6.0 um
+     - 90
+     - 31.66
+     - 35%
 
-Both resistors of each back-termination are 20 um wide, where the rsil was 8 um and the rppd 10 um.
-Each is a little longer than the former number of squares (49.35 against 47.5 um, 2.27 against
-2.0 um), because its head resistance falls with the width. The composite reads 50.70 ohm at tt
-against 50.68 ohm before, 61.21 ohm against 60.41 ohm at slow_hot and 43.08 ohm against 43.67 ohm
-at fast_cold. These come from an ngspice run, not committed, of the two resistors alone on the
-kit's models (res_typ at 27 C, res_wcs at 105 C, res_bcs at -20 C).
+The stack to the vss strap sits over the tail rsils, so the band below it carries each side's
+current only up into the strap, and the strap is charged with both sides' current for the case of
+one vss pin. With the degeneration split above and below the pair, no degeneration current crosses
+the emitter links at the edge.
+
+The closest segment is the tail rsil heads at 91%, whose 20 um contact bar counts as 58 contacts.
+Every other segment carries its held-input current with at least 12% margin.
+
+The back-terminations are 24 um wide (they were 20 um, whose bars counted as 58 contacts, 17.4 mA,
+below the 17.77 mA of a held input at slow_hot). Each is longer by the same ratio less the share of
+its heads (59.45 against 49.35 um, and 2.78 against 2.27 um), so that each part keeps its value.
+From `signoff sim` of a bench (not committed) that holds the resistors alone with the channel
+configuration's corners, the composite reads 50.72 ohm at tt against 50.70 ohm before, 61.36
+against 61.22 ohm at slow_hot and 43.01 against 43.09 ohm at fast_cold.
 
 Return loss
 -----------
 
-The wider rppd, its longer head column and the wider collector straps add about 4 fF from each
-output to vss in the extraction (outp 17.5 fF, outn 19.4 fF, against 13.4 fF and 15.2 fF before),
-and the return loss falls by about 1 dB.
+The pins, the dummies and the wider back-terminations add capacitance to the outputs (the table
+below is the capacitance-only extraction of `signoff extract signoff/alnis_outdrv.toml`). The
+output pins were first drawn as TopMetal1 risers from the walls to the top edge, which added about
+9 fF on each output and took rl_outdrv at slow_hot to 10.62 dB. The TopMetal2 strips to the sides
+add about 4 fF. The return-loss runs below are of commit b061755, which had two TopVia2 on each
+wall where 8767dfd has five (0.3 fF more on each output).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - 37c7d25, total
+     - 37c7d25, to vss
+     - 8767dfd, total
+     - 8767dfd, to vss
+   * - outp
+     - 31.3 fF
+     - 17.5 fF
+     - 37.0 fF
+     - 22.2 fF
+   * - outn
+     - 33.1 fF
+     - 19.4 fF
+     - 38.9 fF
+     - 24.1 fF
 
 .. list-table::
    :header-rows: 1
 
    * - Row and run
      - Corner
-     - Before
-     - After
+     - 37c7d25
+     - b061755
    * - rl_outdrv, `signoff sim signoff/alnis_outdrv.toml rl`
      - tt
-     - 13.75 dB
-     - 12.91 dB
+     - 12.79 dB
+     - 12.41 dB
    * - rl_outdrv, the same
      - slow_hot
-     - 12.20 dB
-     - 11.26 dB
+     - 11.18 dB
+     - 10.79 dB
+   * - rl_outdrv, the same
+     - fast_cold
+     - 12.97 dB
+     - 12.65 dB
    * - return_loss, `signoff sim signoff/alnis.toml rl`
      - tt
-     - 15.79 dB
-     - 14.75 dB
+     - 14.68 dB
+     - 14.23 dB
    * - return_loss, the same
      - slow_hot
-     - 14.33 dB
-     - 13.19 dB
-
-Both columns come from the extracted output driver, before from its layout and schematic on commit
-8dfdd3f (return_loss at tt on 3b21d23, whose output driver is the same) and after from commit
-3f28791. `signoff run -j 2 signoff/alnis_outdrv.toml` on 3f28791
-passed, with rl_outdrv from 11.26 dB (slow_hot) to 13.14 dB (fast_hot).
-
-Exceeded ratings
-----------------
-
-On commit d4cd196 a held input at the rated maximum drove 4.78 mA (fast_hot) through the
-degeneration, which exceeded three of its segments. The Metal1 into its 4 um rsil heads, and into
-the rppd heads through pads of the same width, was rated 3.96 mA. The stacks from its pads to the
-centre trunks held 6 of each of Via1 to Via3 (2.4 mA), and the centre trunks were 1.5 um of Metal4
-(3.0 mA). The Metal1 into the tail rsil heads, 15.96 um wide, carried 15.81 mA at slow_hot (99%).
-The currents on d4cd196 come from the same dc bench as the table of currents.
-
-Commit fdbd02d changes the following, in the schematic and the layout script alike:
-
-- The degeneration rsil is 7 um wide and 3.765 um long (was 4 by 1.6 um). Its pads, and the Metal1
-  from the rsil to the rppd, follow the rsil's width. The rppd stays 20 by 0.5 um.
-- Each degeneration pad is stacked from Metal1 to Metal3 across the whole resistor, and only its
-  Via3 is confined to the centre trunk above it. The two pads and their stacks mirror each other.
-- The centre trunks are 3.0 um wide (was 1.5 um), on both sides and in the upper and lower halves
-  alike. The other trunks stay 1.5 um.
-- The tail rsil is 20 um wide and 17.82 um long (was 16 by 14 um).
-
-Each new length keeps the resistor's value at tt. It is a little more than the old length scaled
-by the width, because the head resistance falls with the width. The table gives both values in ohm, from an ngspice run, not committed, of the resistors alone on the
-kit's models (res_typ at 27 C, res_wcs at 105 C, res_bcs at 105 C and at -20 C). The wider rsil
-holds less of its value in its heads, whose resistance does not follow the process corner, so the
-composite spreads about 1% more over the corners.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Resistor
-     - Corner
-     - d4cd196
-     - fdbd02d
-   * - degeneration composite
-     - tt
-     - 15.04
-     - 15.04
-   * - the same
-     - slow_hot
-     - 17.25
-     - 17.42
-   * - the same
-     - fast_hot
-     - 14.96
-     - 14.80
-   * - the same
+     - 13.13 dB
+     - 12.69 dB
+   * - return_loss, the same
      - fast_cold
-     - 13.44
-     - 13.32
-   * - tail rsil
-     - tt
-     - 6.68
-     - 6.68
-   * - the same
-     - slow_hot
-     - 9.37
-     - 9.39
-   * - the same
-     - fast_cold
-     - 4.98
-     - 4.97
+     - 14.42 dB
+     - 14.08 dB
 
-Every segment now carries its held-input current with at least 11% margin at the hot corners. The
-closest is the Metal1 into the back-termination heads at 89%, and the degeneration's own segments
-are at 80% or less. The held-input current rises from 4.78 to 4.81 mA with the lower composite at fast_hot.
+The b061755 column of rl_outdrv is from `signoff run -j 2 signoff/alnis_outdrv.toml`, which ended in
+SIGNOFF PASS, and that of 37c7d25 from a copy of that commit. Both use the extracted output driver.
+rl_outdrv keeps 0.79 dB above its limit at slow_hot, return_loss 2.69 dB.
 
-The channel and the output driver were run before (d4cd196) and after (fdbd02d), one bench at a
-time. In the channel runs alnis_outdrv, alnis_bias and alnis_ladder are extracted from their layouts
-and the other blocks are simulated from their schematics. rl_outdrv comes from the extracted output
-driver alone. Both `signoff run -j 2 signoff/alnis_outdrv.toml` runs ended in SIGNOFF PASS, with drc
-clean and lvs matched.
+Not done
+--------
 
-.. list-table::
-   :header-rows: 1
-
-   * - Row and run
-     - d4cd196
-     - fdbd02d
-   * - return_loss, `signoff sim signoff/alnis.toml rl --corner tt`
-     - 14.75 dB
-     - 14.75 dB
-   * - return_loss, the same with `--corner slow_hot`
-     - 13.19 dB
-     - 13.18 dB
-   * - bw, `signoff sim signoff/alnis.toml ac --corner tt`
-     - 7.667 GHz
-     - 7.674 GHz
-   * - bw, the same with `--corner fast_cold`
-     - 8.292 GHz
-     - 8.296 GHz
-   * - hd3, `signoff sim signoff/alnis.toml hd3 --corner fast_hot`
-     - -43.48 dBc
-     - -43.55 dBc
-   * - rl_outdrv, `signoff run -j 2 signoff/alnis_outdrv.toml`, worst corner (slow_hot)
-     - 11.28 dB
-     - 11.29 dB
-   * - rl_outdrv, the same, best corner (fast_hot)
-     - 13.15 dB
-     - 13.12 dB
-   * - alnis_outdrv.area_um2, the same run
-     - 22689
-     - 23762
-   * - alnis_outdrv.wiring_fF, the same run
-     - 1124
-     - 1172
-
-The larger resistors, pads and trunks add about 48 fF of wiring, most of it at the tail rsil and on
-vss, and about 10 fF on each of ep and en. The return loss does not move. The bandwidth at fast_cold and the gain there (4.36 dB against 4.31 dB) rise a
-little with the lower composite.
+- Reading the contact bars as square contacts leaves the tail rsil heads at 91%. The kit's npn13G2
+  cell would fail the same reading at its collector bar (5 contacts, 1.5 mA, for 2.03 mA), so the
+  device is rated by its maximum collector current instead.
+- The composites keep a third in rsil. Moving more into rppd would narrow the back-termination's
+  spread over the corners (rppd moves by about 10% between slow_hot and fast_cold where rsil moves by
+  about 90%), but the degeneration would have to follow to keep the gain's spread, and that was not
+  tried.

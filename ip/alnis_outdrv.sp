@@ -37,9 +37,9 @@ xrdeg2 dm en vss rppd w=10u l=0.5u b=0
 xrdeg3 ep dl vss rsil w=3.5u l=3.765u b=0
 xrdeg4 dl en vss rppd w=10u l=0.5u b=0
 
-* thermal cancellation across the degeneration, two mirrored branches of 630 ohm and 14.6 pf
-* the 15 ohm falls to 14.3 ohm above the branches' zero, so the high-frequency gain rises by the 2.7%
-* that heating adds at dc
+* thermal cancellation across the degeneration, two mirrored branches of 560 ohm and 14.6 pf
+* the 15 ohm falls to 14.2 ohm above the branches' zero, so the high-frequency gain rises by about
+* what heating adds at dc
 * 14.6 pf per branch, so the lift decays no faster than the heating builds up within a short step
 * rsil for its tc and corner spread, which follow the heating from fast_cold to slow_hot
 xrzp ep zp vss rsil w=1u l=80u b=0
