@@ -103,8 +103,9 @@ HEAD_STACK = (1.3, 1.7)
 MIM_PLATE = 0.6
 TERMINAL_PAD = 1.2
 
-# ports: depth of each pin shape, of the vss and vcc pads, the width of the vcc riser, the span of topvia2 on each upper wall from
-# the rppd terminal, and the windows of the vss stack between the vbn track and the emitter links
+# ports: depth of each pin shape, of the vss and vcc pads, width of the vcc riser, span of topvia2 on
+# each upper wall from the rppd terminal, and windows of the vss stack between the vbn track and the
+# emitter links
 PIN = 2.0
 VSS_PORT = 6.0
 VCC_PORT = 4.0
