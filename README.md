@@ -215,12 +215,12 @@ a model, since the kit has no inductor model and Magic extracts no inductance.
 
 | cell | area and extracted wiring | matching |
 |---|---|---|
-| alnis_outdrv | 23762 um2, 1172 fF of wiring | pair as a cross-coupled quad, tails in checkerboard rows above and below, degeneration on the centre line, back-terminations mirrored |
+| alnis_outdrv | 50043 um2, 1636 fF of wiring | pair as a cross-coupled quad with a shorted dummy at each end of its rows, tails in checkerboard rows above and below, degeneration in two halves on the centre line above and below the pair, rows of substrate ties between the device rows, back-terminations mirrored |
 | alnis_bias | 10077 um2, 342 fF | helper, reference diode, reference, fallback device and fallback helper in one row with the reference in the middle, emitter rsil of reference and fallback side by side |
 | alnis_ladder | 22912 um2, 382 fF | the N side is the P side mirrored about the centre line, with vtl, R_CM and the decoupling capacitor on that line |
 
 The areas and wiring capacitances are figures of `signoff run` on each block's analog configuration
-on 2026-12-25, from the extracted layouts (the output driver on commit fdbd02d, the ladder on 38a9e37 and the
+on 2026-12-25, from the extracted layouts (the output driver on commit 2ae5352, the ladder on 38a9e37 and the
 bias block on commit 4c26b69, each equal to the block as it stands). Each drawn block has a configuration of kind analog (`signoff/alnis_outdrv.toml`,
 `signoff/alnis_bias.toml`, `signoff/alnis_ladder.toml`) with the five corners, DRC, LVS, the
 extraction and one row on the block alone with its real neighbours as load. In
