@@ -22,11 +22,14 @@ COLUMNS = 10
 TAIL_ROWS = 2
 
 # resistors (w, l) in um
-DEG_RSIL = (7.0, 3.765)
-DEG_RPPD = (20.0, 0.5)
+DEG_RSIL = (3.5, 3.765)
+DEG_RPPD = (10.0, 0.5)
 TAIL_RSIL = (20.0, 17.82)
-BACK_RSIL = (20.0, 49.35)
-BACK_RPPD = (20.0, 2.27)
+BACK_RSIL = (24.0, 59.45)
+BACK_RPPD = (24.0, 2.78)
+COMP_RSIL = (1.0, 80.0)
+COMP_CAP = (66.0, 74.0)
+CAP_GAP = 1.0
 
 # npn13G2 cell, upright: pitch of abutted substrate rings, pin strips, emitter pad, ring edge
 PITCH = 5.8
@@ -34,6 +37,9 @@ COLLECTOR_STRIP = (1.02, 1.26)
 BASE_STRIP = (-1.25, -1.01)
 EMITTER_PAD = (0.925, -0.77, 0.785)
 RING_EDGE = 29.45
+# dummies at both ends of each pair row, base, emitter and collector shorted to vss in metal1
+DUMMY_SHORT = 0.3
+PAIR_RING_EDGE = RING_EDGE + PITCH
 
 # collector walls on topmetal1 along each half row, seen from the device, fed from each collector by a
 # small stack; magic counts the fringe of every layer of a stack, so the walls use one metal only
@@ -60,6 +66,7 @@ BASE_BUS = 1.0
 TRUNK = (0.3, 1.8)
 CENTRE_TRUNK = (0.3, 3.3)
 DEG_PAD = 2.0
+DEG_PAD_X = 3.48
 SPLIT = 0.3
 VCC_BUS = 4.0
 VCC_STRAP = 4.0
@@ -79,9 +86,13 @@ VBN_LINK = (66.6, 67.6)
 VCC_X = 67.0
 TAIL_X = 16.0
 
-# ring of substrate ties
+# ring of substrate ties, and tie rows across the array between the rows of devices
 RING_ACTIV = 1.0
 RING_GAP = 2.0
+RING_X = VBN_LINK[1] + RING_GAP + RING_ACTIV
+TIE = 0.6
+TIE_X = 34.0
+VBN_GAP = 1.0
 
 # head sizes of the kit's resistor pcells beyond the body: metal1 (inner, outer), implant
 RSIL_HEAD = (0.07, 0.33, 0.53)
@@ -89,19 +100,31 @@ RPPD_HEAD = (0.13, 0.43, 0.61)
 RESISTOR_GAP = 1.0
 # via column down the outer rppd head, below topmetal1 and on it (at least 1.64 um, TM1.a)
 HEAD_STACK = (1.3, 1.7)
+MIM_PLATE = 0.6
 TERMINAL_PAD = 1.2
 
-VIA = {"via1": 0.19, "via2": 0.19, "via3": 0.19, "via4": 0.19, "topvia1": 0.42, "cont": 0.16}
-VIA_SPACE = {"via1": 0.29, "via2": 0.29, "via3": 0.29, "via4": 0.29, "topvia1": 0.42, "cont": 0.2}
-VIA_ENCLOSURE = {"via1": 0.06, "via2": 0.06, "via3": 0.06, "via4": 0.06, "topvia1": 0.42, "cont": 0.07}
+# ports: depth of each pin shape, of the vss and vcc pads, width of the vcc riser, span of topvia2 on
+# each upper wall from the rppd terminal, and windows of the vss stack between the vbn track and the
+# emitter links
+PIN = 2.0
+VSS_PORT = 6.0
+VCC_PORT = 4.0
+VCC_RISER = 8.0
+OUTPUT_VIAS = 10.0
+VSS_WINDOWS = ((1.2, 57.9), (61.0, 70.5))
+
+VIA = {"via1": 0.19, "via2": 0.19, "via3": 0.19, "via4": 0.19, "topvia1": 0.42, "topvia2": 0.9, "cont": 0.16}
+VIA_SPACE = {"via1": 0.29, "via2": 0.29, "via3": 0.29, "via4": 0.29, "topvia1": 0.42, "topvia2": 1.06, "cont": 0.2}
+VIA_ENCLOSURE = {"via1": 0.06, "via2": 0.06, "via3": 0.06, "via4": 0.06, "topvia1": 0.42, "topvia2": 0.5, "cont": 0.07}
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
 VIAS = ["via1", "via2", "via3", "via4", "topvia1"]
 LAYER_NUMBERS = {
     "activ": (1, 0), "psd": (14, 0), "cont": (6, 0),
     "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
     "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0),
+    "topvia2": (133, 0), "tm2": (134, 0),
 }
-PIN_NUMBERS = {"m1": 8, "m2": 10, "m3": 30, "m4": 50, "m5": 67, "tm1": 126}
+PIN_NUMBERS = {"m1": 8, "m2": 10, "m3": 30, "m4": 50, "m5": 67, "tm1": 126, "tm2": 134}
 
 # nets of each stage by side
 PAIR = {"collector": {"p": "outp", "n": "outn"}, "base": {"p": "ip", "n": "in"},
@@ -222,6 +245,8 @@ class Device:
 
 # every bus as (net, y1, y2, x1, x2, region), for the trunks and the edge tracks
 buses = []
+ties = []
+dummies = []
 region = None
 
 
@@ -231,6 +256,18 @@ def bus(net, y1, y2, x1=None, x2=None):
     x2 = right if x2 is None else x2
     stack("m2", "m3" if net in STRAPPED else "m2", x1, y1, x2, y2)
     buses.append((net, y1, y2, x1, x2, region))
+
+
+def tie(y1, y2, centre_gap):
+    """A row of substrate ties across the array, its metal1 out to the ring on both sides.
+
+    Only where no stub crosses the channel; the vbn track on the centre line needs a gap in the metal1."""
+    rect("activ", -TIE_X, y1, TIE_X, y2)
+    rect("psd", -TIE_X - 0.1, y1 - 0.1, TIE_X + 0.1, y2 + 0.1)
+    for x1, x2 in ((-RING_X, -centre_gap), (centre_gap, RING_X)) if centre_gap else ((-RING_X, RING_X),):
+        rect("m1", x1, y1, x2, y2)
+        vias("cont", max(x1, -TIE_X), y1, min(x2, TIE_X), y2)
+    ties.append((y1, y2))
 
 
 def channel(y_top, groups, top_gap=GAP, bottom_gap=GAP):
@@ -248,6 +285,9 @@ def channel(y_top, groups, top_gap=GAP, bottom_gap=GAP):
             width = parts[0][1]
             for part in parts:
                 net = part[0]
+                if net == "tie":
+                    tie(y - width, y, part[2])
+                    continue
                 x1, x2 = (part[2], part[3]) if len(part) == 4 else (None, None)
                 bus(net, y - width, y, x1, x2)
                 placed[net] = (y - width, y)
@@ -286,6 +326,11 @@ def pair_row(y, row):
         left = column < COLUMNS // 2
         side = ("p" if left else "n") if row == 0 else ("n" if left else "p")
         devices.append(Device(column_x(column), y, side, flipped))
+    for column in (-1, COLUMNS):
+        dummy = Device(column_x(column), y, "dummy", flipped)
+        low, high = dummy.span(BASE_STRIP[0], COLLECTOR_STRIP[1])
+        rect("m1", dummy.x - DUMMY_SHORT, low, dummy.x + DUMMY_SHORT, high)
+        dummies.append(dummy)
     walls = {}
     for side in ("p", "n"):
         members = [device for device in devices if device.side == side]
@@ -324,7 +369,9 @@ def tail_row(y, row, flipped):
 
 
 def collector_group(row, stubs_from_above):
-    near, far = ("en", "ep") if row % 2 == 0 else ("ep", "en")
+    # the order flips between the upper and the lower tails, so that vbn's nearest collector bus is en
+    # in one half and ep in the other
+    near, far = ("en", "ep") if (row % 2 == 0) == stubs_from_above else ("ep", "en")
     order = [near, far] if stubs_from_above else [far, near]
     return [(net, TAIL_BUS) for net in order]
 
@@ -342,44 +389,49 @@ y = VCC_TOP - VCC_BUS - GROUP_GAP
 
 # upper tails, flipped: collectors down, bases up
 region = "upper"
-above, y = channel(y, [[("vbn", BASE_BUS)]])
+above, y = channel(y, [[("tie", TIE, 0)], [("vbn", BASE_BUS)]])
 for row in reversed(range(TAIL_ROWS)):
     y_row = y - TAIL_LINE[1]
     devices = tail_row(y_row, row, True)
     y = y_row - TAIL_LINE[1]
-    groups = [collector_group(row, True)] + ([[("vbn", BASE_BUS)]] if row else [])
+    groups = [collector_group(row, True)] + ([[("tie", TIE, VBN_GAP)], [("vbn", BASE_BUS)]] if row else [])
     below, y = channel(y, groups)
     tail_stubs(devices, below, above)
     above = below
 
 
-# degeneration on the centre line: rsil from ep down to dm, rppd from dm down to en, each reached
-# through the trunk pair on the centre line, which mirror each other; each pad is stacked to metal3
-# across the whole resistor, so that only via3 is confined to the trunk
-rsil_w, rsil_l = DEG_RSIL
-rppd_w, rppd_l = DEG_RPPD
-pad_x = rsil_w / 2 - 0.02
-y_pad = y - GROUP_GAP + GAP
-rsil_y = y_pad - DEG_PAD - RSIL_HEAD[1] - rsil_l
-place(pcell("rsil", DEG_RSIL), -rsil_w / 2, rsil_y)
-rect("m1", -pad_x, rsil_y + rsil_l + RSIL_HEAD[0], pad_x, y_pad)
-stack("m1", "m3", -pad_x, y_pad - DEG_PAD + 0.2, pad_x, y_pad)
-stack("m3", "m4", -CENTRE_TRUNK[1], y_pad - DEG_PAD + 0.2, -CENTRE_TRUNK[0], y_pad)
-rppd_y = rsil_y - RSIL_HEAD[2] - RESISTOR_GAP - RPPD_HEAD[2] - rppd_l
-place(pcell("rppd", DEG_RPPD), -rppd_w / 2, rppd_y)
-rect("m1", -pad_x, rppd_y + rppd_l + RPPD_HEAD[0], pad_x, rsil_y - RSIL_HEAD[0])
-en_pad = rppd_y - RPPD_HEAD[1] - DEG_PAD
-rect("m1", -pad_x, en_pad, pad_x, rppd_y - RPPD_HEAD[0])
-stack("m1", "m3", -pad_x, en_pad, pad_x, en_pad + DEG_PAD - 0.2)
-stack("m3", "m4", CENTRE_TRUNK[0], en_pad, CENTRE_TRUNK[1], en_pad + DEG_PAD - 0.2)
-y = en_pad - GROUP_GAP + GAP
+# degeneration in two halves on the centre line, one above the pair for the upper half of the array and
+# one below it for the lower half, so that no pair emitter reaches it through the link at the edge;
+# each is an rsil from ep down to its middle node and an rppd from there down to en, reached from the
+# centre trunks through pads stacked to metal3 across the whole resistor
+def degeneration(y):
+    rsil_w, rsil_l = DEG_RSIL
+    rppd_w, rppd_l = DEG_RPPD
+    y_pad = y - GROUP_GAP + GAP
+    rsil_y = y_pad - DEG_PAD - RSIL_HEAD[1] - rsil_l
+    place(pcell("rsil", DEG_RSIL), -rsil_w / 2, rsil_y)
+    rect("m1", -rsil_w / 2 + 0.02, rsil_y + rsil_l + RSIL_HEAD[0], rsil_w / 2 - 0.02, y_pad)
+    stack("m1", "m3", -DEG_PAD_X, y_pad - DEG_PAD + 0.2, DEG_PAD_X, y_pad)
+    buses.append(("ep", y_pad - DEG_PAD + 0.2, y_pad, -DEG_PAD_X, DEG_PAD_X, region))
+    rppd_y = rsil_y - RSIL_HEAD[2] - RESISTOR_GAP - RPPD_HEAD[2] - rppd_l
+    place(pcell("rppd", DEG_RPPD), -rppd_w / 2, rppd_y)
+    rect("m1", -rsil_w / 2 + 0.02, rppd_y + rppd_l + RPPD_HEAD[0], rsil_w / 2 - 0.02, rsil_y - RSIL_HEAD[0])
+    en_pad = rppd_y - RPPD_HEAD[1] - DEG_PAD
+    rect("m1", -rppd_w / 2 + 0.02, en_pad, rppd_w / 2 - 0.02, rppd_y - RPPD_HEAD[0])
+    stack("m1", "m3", -DEG_PAD_X, en_pad, DEG_PAD_X, en_pad + DEG_PAD - 0.2)
+    buses.append(("en", en_pad, en_pad + DEG_PAD - 0.2, -DEG_PAD_X, DEG_PAD_X, region))
+    return en_pad - GROUP_GAP + GAP
+
+
+y = degeneration(y)
 
 
 # pair, a cross-coupled quad: p on the upper left and lower right, n on the upper right and lower left
 # its bases and emitters leave away from the middle band, where the collector walls face each other
 split = ((("ep", EMITTER_BUS, -ARRAY_X, -SPLIT), ("en", EMITTER_BUS, SPLIT, ARRAY_X)),
          (("en", EMITTER_BUS, -ARRAY_X, -SPLIT), ("ep", EMITTER_BUS, SPLIT, ARRAY_X)))
-upper_channel, y = channel(y, [[("in", BASE_BUS), ("ip", BASE_BUS), split[0]]], GAP, PAIR_GAP)
+upper_channel, y = channel(y, [[("tie", TIE, 0)], [("in", BASE_BUS), ("ip", BASE_BUS), split[0]]], GAP, PAIR_GAP)
+pair_ties = [ties[-1]]
 upper_y = y + BASE_STRIP[0]
 upper, upper_walls = pair_row(upper_y, 0)
 wall_low = upper_walls["p"][2]
@@ -390,7 +442,13 @@ lower_y = middle_y[-1] - WALL[1]
 lower, lower_walls = pair_row(lower_y, 1)
 y = lower_y + BASE_STRIP[0]
 region = "lower"
-lower_channel, y = channel(y, [[split[1], ("in", BASE_BUS), ("ip", BASE_BUS)]], PAIR_GAP, GAP)
+lower_channel, y = channel(y, [[split[1], ("in", BASE_BUS), ("ip", BASE_BUS)], [("tie", TIE, 0)]], PAIR_GAP, GAP)
+pair_ties.append(ties[-1])
+y = degeneration(y)
+for dummy, (tie_low, tie_high) in zip(dummies, [pair_ties[0]] * 2 + [pair_ties[1]] * 2):
+    strip_low, strip_high = dummy.span(*BASE_STRIP)
+    low, high = (strip_low, tie_high) if tie_low > strip_high else (tie_low, strip_high)
+    rect("m1", dummy.x - BASE_STUB / 2, low, dummy.x + BASE_STUB / 2, high)
 for devices, placed in ((upper, upper_channel), (lower, lower_channel)):
     for device in devices:
         stub(device, "base", placed[PAIR["base"][device.side]], BASE_STUB)
@@ -402,8 +460,9 @@ for devices, placed in ((upper, upper_channel), (lower, lower_channel)):
 # along the band and feeds the upper wall from its outer head
 rppd_w, rppd_l = BACK_RPPD
 rsil_w, rsil_l = BACK_RSIL
-band = upper_walls["p"][3] - rppd_w / 2
-rppd_x = -(RING_EDGE + RESISTOR_GAP + RPPD_HEAD[2])
+# the rppd is centred between the ip buses of the two pair channels, which cross its column
+band = (upper_channel["ip"][0] + lower_channel["ip"][1]) / 2
+rppd_x = -(PAIR_RING_EDGE + RESISTOR_GAP + RPPD_HEAD[2])
 bp_pad = rppd_x - rppd_l - RPPD_HEAD[0]
 bp_stack = (bp_pad - 2.9, bp_pad - 0.3)
 strap = (-VCC_X, -VCC_X + VCC_STRAP)
@@ -439,7 +498,7 @@ for side in ("p", "n"):
     stack("m1", "tm1", x1, band - rppd_w / 2 + 0.1, x2, band + rppd_w / 2 - 0.1)
     terminal = rppd_x + RPPD_HEAD[0]
     wall = upper_walls[side]
-    x1, x2 = mirrored(terminal, column_x(0) - 1.4, side)
+    x1, x2 = mirrored(terminal, column_x(-1) - 1.2, side)
     stack("m1", "tm1", x1, wall[2], x2, wall[3])
     # the wall stack covers only the top 3 um of the rppd head, whose own metal1 is 0.3 um wide, so a
     # column of stacked vias runs down the rest of the head; a gap keeps its vias apart from the wall's
@@ -482,7 +541,7 @@ for x1, x2 in ((gap_left - BRIDGE, gap_left), (gap_right, gap_right + BRIDGE)):
 
 # lower tails, upright: collectors up, bases down
 for row in range(TAIL_ROWS):
-    groups = ([[("vbn", BASE_BUS)]] if row else []) + [collector_group(row, False)]
+    groups = ([[("vbn", BASE_BUS)], [("tie", TIE, VBN_GAP)]] if row else []) + [collector_group(row, False)]
     placed, y = channel(y, groups)
     if row:
         tail_stubs(devices, collectors, placed)
@@ -490,7 +549,7 @@ for row in range(TAIL_ROWS):
     y_row = y - TAIL_LINE[1]
     devices = tail_row(y_row, row, False)
     y = y_row - TAIL_LINE[1]
-placed, y = channel(y, [[("vbn", BASE_BUS)]])
+placed, y = channel(y, [[("vbn", BASE_BUS)], [("tie", TIE, VBN_GAP)]])
 tail_stubs(devices, collectors, placed)
 TAIL_BOTTOM = y
 
@@ -529,7 +588,7 @@ tail_feed_low = tail_feed_high - TAIL_FEED
 tail_rsil_y = tail_feed_low - RSIL_HEAD[2] - 0.1 - rsil_l
 vss_high = tail_rsil_y - RSIL_HEAD[2] - 0.4
 vss_low = vss_high - VSS_BAND
-ring_x = VBN_LINK[1] + RING_GAP + RING_ACTIV
+ring_x = RING_X
 ring_top = block_top + RING_GAP + RING_ACTIV
 for side in ("p", "n"):
     x1, x2 = mirrored(-TAIL_X - rsil_w / 2, -TAIL_X + rsil_w / 2, side)
@@ -543,8 +602,7 @@ for side in ("p", "n"):
 stack("m1", "m3", -ring_x, vss_low, ring_x, vss_high)
 
 base_tracks = {net: track(net, *BASE_TRACK) for net in ("ip", "in")}
-for net in ("ep", "en"):
-    track(net, *EMITTER_LINK)
+emitter_tracks = {net: track(net, *EMITTER_LINK) for net in ("ep", "en")}
 for net in ("tep", "ten"):
     track(net, *TAIL_TRACK, high_metal="m5")
 for side in ("p", "n"):
@@ -562,6 +620,51 @@ for part in ("upper", "lower"):
 vbn_low = vss_high + GAP
 stack("m1", "m4", -half, vbn_low, half, vbn_low + TERMINAL_PAD)
 rect("m4", -half, vss_low, half, vbn_low + TERMINAL_PAD)
+
+
+# thermal cancellation below the ring: each rsil runs from its side's emitter link across the centre
+# to the top plate of the far capacitor, whose bottom plate is the other emitter; the p branch lies
+# above the n branch and is otherwise its mirror image
+rsil_w, rsil_l = COMP_RSIL
+cap_w, cap_l = COMP_CAP
+comp_pad = 2.0
+comp_rows = {"p": vss_low - 3.5, "n": vss_low - 7.5}
+cap_top = comp_rows["n"] - 0.5 - 1.0 - MIM_PLATE
+cap_bottom = cap_top - cap_l
+lower_cap_top = cap_bottom - 2 * MIM_PLATE - CAP_GAP
+cap_inner = 1.5
+for side, net in (("p", "ep"), ("n", "en")):
+    row = comp_rows[side]
+    link_x1, link_x2 = mirrored(-EMITTER_LINK[1], -EMITTER_LINK[0], side)
+    body_left = -EMITTER_LINK[0] + 0.9
+    body_right = body_left + rsil_l
+    x1, x2 = mirrored(body_left, body_right, side)
+    place(pcell("rsil", COMP_RSIL), x2, row, 1)
+
+    # near end on the emitter link, which runs on down to a tab on this side's bottom plate
+    x1, x2 = mirrored(-EMITTER_LINK[1], body_left - RSIL_HEAD[0], side)
+    rect("m1", x1, row + 0.02, x2, row + rsil_w - 0.02)
+    stack("m1", "m4", link_x1, row - 0.5, link_x2, row - 0.5 + comp_pad)
+    rect("m4", link_x1, cap_top + MIM_PLATE, link_x2, emitter_tracks[net][2] + 0.5)
+    stack("m4", "m5", link_x1, cap_top + MIM_PLATE - 0.1, link_x2, cap_top + MIM_PLATE + comp_pad)
+
+    # far end up to topmetal1 and down onto the top plate of the other side's capacitor
+    x1, x2 = mirrored(body_right - RSIL_HEAD[0], body_right + 0.4 + comp_pad, side)
+    rect("m1", x1, row + 0.02, x2, row + rsil_w - 0.02)
+    x1, x2 = mirrored(body_right + 0.4, body_right + 0.4 + comp_pad, side)
+    stack("m1", "tm1", x1, row - 0.5, x2, row - 0.5 + comp_pad)
+    rect("tm1", x1, lower_cap_top - 3.0, x2, row - 0.5 + comp_pad)
+
+    # capacitor of this side: its bottom plate is this side's emitter
+    x1, x2 = mirrored(-cap_inner - cap_w, -cap_inner, side)
+    # two capacitors in parallel on each side, each within the kit's area of one device, their bottom
+    # plates joined in metal5
+    capacitor = layout.create_cell("cmim", "SG13_dev", {"w": f"{cap_w:g}u", "l": f"{cap_l:g}u"})
+    place(capacitor, x1, cap_bottom)
+    place(capacitor, x1, lower_cap_top - cap_l)
+    rect("m5", x1 - MIM_PLATE, lower_cap_top + MIM_PLATE, x2 + MIM_PLATE, cap_bottom - MIM_PLATE)
+block_bottom = lower_cap_top - cap_l - MIM_PLATE
+rect("m4", -VBN_TRACK / 2, block_bottom, VBN_TRACK / 2, vss_low + 0.5)
 
 
 # ring of substrate ties, its lower side under the vss band
@@ -584,18 +687,43 @@ for x1, y1, x2, y2 in (
     vias("cont", x1 + inset, y1, x2 - inset, y2)
 
 
-# ports
+# supply and output ports on topmetal2 at the block's edges, each on a pad stacked from topmetal1:
+# vcc at the top, vss at both ends of the band, the outputs at the sides level with the upper walls
+def port(net, x1, y1, x2, y2):
+    rect("tm2", x1, y1, x2, y2)
+    vias("topvia2", x1, y1, x2, y2)
+    pin("tm2", net, x1, y1, x2, y2)
+
+
+# vss: a topmetal1 strap over the whole band, stacked up from metal3 between the metal4 that crosses it
+rect("tm1", -ring_x, vss_low, ring_x, vss_high)
+for inner, outer in VSS_WINDOWS:
+    for side in ("p", "n"):
+        x1, x2 = mirrored(-outer, -inner, side)
+        stack("m3", "tm1", x1, vss_low, x2, vss_high)
+for side in ("p", "n"):
+    x1, x2 = mirrored(-ring_x, -ring_x + VSS_PORT, side)
+    port("vss", x1, vss_low, x2, vss_high)
+
+# vcc: the bus continues up between the back-termination rsils
+rect("tm1", -VCC_RISER / 2, VCC_TOP - VCC_BUS, VCC_RISER / 2, ring_top)
+port("vcc", -VCC_RISER / 2, ring_top - VCC_PORT, VCC_RISER / 2, ring_top)
+
+# outputs: topmetal2 from the outer end of each upper wall over the edge strap to the side
+terminal = rppd_x + RPPD_HEAD[0]
 for side, net in (("p", "outp"), ("n", "outn")):
-    x1, x2, low, high = upper_walls[side]
-    x1, x2 = (x1, x1 + 2.0) if side == "p" else (x2 - 2.0, x2)
-    pin("tm1", net, x1, low, x2, high)
+    wall = upper_walls[side]
+    x1, x2 = mirrored(-ring_x, terminal + OUTPUT_VIAS, side)
+    rect("tm2", x1, wall[2], x2, wall[3])
+    x1, x2 = mirrored(terminal, terminal + OUTPUT_VIAS, side)
+    vias("topvia2", x1, wall[2], x2, wall[3])
+    x1, x2 = mirrored(-ring_x, -ring_x + PIN, side)
+    pin("tm2", net, x1, wall[2], x2, wall[3])
+
 for net in ("ip", "in"):
     x1, x2, low = base_tracks[net]
     pin("m4", net, x1, low, x2, low + 2.0)
-pin("tm1", "vcc", -1.0, VCC_TOP - VCC_BUS, 1.0, VCC_TOP)
-pin("m3", "vss", -TAIL_X - 1.0, vss_low, -TAIL_X + 1.0, vss_high)
-pin("m4", "vbn", -half, vss_low, half, vss_low + RING_ACTIV)
-
+pin("m4", "vbn", -VBN_TRACK / 2, block_bottom, VBN_TRACK / 2, block_bottom + RING_ACTIV)
 
 for path in (GDS, PNG):
     os.makedirs(os.path.dirname(path), exist_ok=True)
