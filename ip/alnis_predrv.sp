@@ -25,13 +25,15 @@ xqn8 on in en vss npn13G2 Nx=1
 xrdeg ep en vss rppd w=10u l=1.155u b=0
 
 * thermal tail cancellation
-* the branch lifts the gain above 15 mhz by about 3.5%, against the rise of the dc gain that
-* self-heating brings with a time constant near 10 ns (the devices' 5 ns, stretched by the feedback
-* through their current). with a 5 ns branch the lift decayed before the heating arrived and read
-* as overshoot at fast_cold. rsil, so that the lift falls at the hot corners as the heating does
-xrthp ep th vss rsil w=0.5u l=48u b=0
-xcth1 th en cap_cmim w=71.8u l=71.8u
-xcth2 th en cap_cmim w=71.8u l=71.8u
+* the branch lifts the gain above about 10 mhz by about 2.2%, which with the output driver's
+* branches cancels the rise of the dc gain that self-heating brings with a time constant near
+* 10 ns (the devices' 5 ns, stretched by the feedback through their current). the branch's own
+* 14 ns is longer still, because a lift that decays faster than the heating builds up reads as
+* overshoot at fast_cold. rsil, so that the lift falls at the hot corners as the heating does.
+* two mims, since one is limited to 75 um a side
+xrthp ep th vss rsil w=0.5u l=100u b=0
+xcth1 th en cap_cmim w=58.4u l=58.4u
+xcth2 th en cap_cmim w=58.4u l=58.4u
 
 * split tails, 10 x nx=1 per side, 0.1 v on a shared emitter rsil
 xqtp1 ep vbn tep vss npn13G2 Nx=1
