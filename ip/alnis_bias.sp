@@ -18,7 +18,7 @@ xrx3 ex3 col vss rppd w=2u l=6.6u b=0
 xqdx1 vcc vcc k vss npn13G2 Nx=1
 xqdx2 vcc vcc k vss npn13G2 Nx=1
 xqdx3 vcc vcc k vss npn13G2 Nx=1
-* keep-alive, about 150 ua, so the diodes still drop a vbe while the followers are off
+* keep-alive, about 60 ua, so the diodes still drop a vbe while the followers are off
 xrka k vss vss rhigh w=0.5u l=11u b=0
 * the capacitor filters the stage's drive, so a fast step of iref reaches col no faster than
 * the common-base stage can follow. a step beyond its own 30 ua cuts it off, and the loop then
@@ -51,8 +51,8 @@ xch h vcc cap_cmim w=10u l=10u
 * to vss loads it by a further 0.6 to 0.9 ma: the helper's own current falls to about 0.15 ma on
 * the fallback, where the feed reaches vbn through xrs, and would leave too little drop
 xqh chelp h vbn vss npn13G2 Nx=1
-xrhc vcc chelp vss rppd w=1u l=2.5u b=0
-xrck chelp vss vss rppd w=1u l=9.6u b=0
+xrhc vcc chelp vss rppd w=2u l=5u b=0
+xrck chelp vss vss rppd w=2u l=19.2u b=0
 * pull-down, about 0.3 ma: the helper's standing load, and vbn low with everything off
 xrpd vbn vss vss rppd w=1u l=12.1u b=0
 

@@ -51,8 +51,8 @@ RESISTORS = [
     ("rsil", 1.0, 17.82, "eref", "vss", 16),
     ("rsil", 1.0, 17.82, "efb", "vss", 17),
     ("rhigh", 0.5, 11.0, "k", "vss", 24),
-    ("rppd", 1.0, 9.6, "chelp", "vss", 25),
-    ("rppd", 1.0, 2.5, "vcc", "chelp", 26),
+    ("rppd", 2.0, 19.2, "chelp", "vss", 25),
+    ("rppd", 2.0, 5.0, "vcc", "chelp", 26),
     ("rppd", 1.0, 12.1, "vbn", "vss", 27),
     ("rppd", 1.0, 11.5, "vcc", "fb", 28),
     ("rppd", 1.0, 4.2, "fb", "cfb", 29),
@@ -66,8 +66,8 @@ CAPACITORS = [(36.0, "iref", "col"), (10.0, "h", "vcc")]
 # under 1 mA
 PINS = {"vss": "left", "vcc": "left", "iref": "right", "vbn": "right"}
 
-# wide tracks for the supplies and the scaling stage's collectors
-WIDE = {"vss": 2.0, "vcc": 2.0, "k": 1.2}
+# wide tracks for the supplies, the scaling stage's collectors and the helper's collector
+WIDE = {"vss": 2.0, "vcc": 2.0, "k": 1.2, "chelp": 1.2}
 
 # placement in um
 PITCH = 8.4
