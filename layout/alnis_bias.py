@@ -92,7 +92,7 @@ top = layout.create_cell("alnis_bias")
 
 LAYERS = {name: layout.layer(number, purpose) for name, (number, purpose) in {
     "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
-    "TopMetal1": (126, 0), "TopMetal2": (134, 0), "TopMetal2.pin": (134, 2)}.items()}
+    "TopMetal1": (126, 0), "TopMetal2": (134, 0), "TopMetal2.pin": (134, 2), "Metal3.text": (30, 25)}.items()}
 
 kit = pya.Layout()
 kit.read(NPN_GDS)
@@ -241,11 +241,14 @@ for net, edge in PINS.items():
     top.shapes(LAYERS["TopMetal2.pin"]).insert(pya.DText(net, x, y))
     track_x[net].append(x)
 
-# tracks on metal3
+# tracks on metal3, inner nets named as in the schematic so that the benches' probes find them
+# in the extracted netlist (the three followers and their emitters are otherwise interchangeable)
 for net in nets:
     xs = track_x[net]
     width = WIDE.get(net, TRACK)
     box("Metal3", min(xs) - 0.35, track_y[net] - width / 2, max(xs) + 0.35, track_y[net] + width / 2)
+    if net not in PINS:
+        top.shapes(LAYERS["Metal3.text"]).insert(pya.DText(net, min(xs), track_y[net]))
 
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
 layout.write(GDS)
