@@ -142,7 +142,7 @@ to 471 mVppd there.
 | alnis_ladder | cap_cmim C1 to C7 per side, 6 ohm rsil in series with C5, composite Rs and RL of 50 ohm to vtl, composite R_CM of 26.9 ohm to VCC, 180 ohm rppd bleeder from vtl to ground, decoupling on vtl | 10.1 mA (bleeder) |
 | alnis_coil | L2, L4 and L6 with their couplings, series loss for Q = 10 at 7.5 GHz, Lc3 and Lc5 towards the taps | model |
 | alnis_outdrv | ten-device pair per side, 15 ohm composite degeneration, split twenty-device tails, 50 ohm composite back-terminations | 2 x 15 mA |
-| alnis_bias | npn mirror at 200 uA with a base-current helper and a capacitor across its collector resistor, diode-fed reference, supply-fed fallback reference with an injection diode into the reference collector, pull-down on vbn | 0.2 mA + 0.5 mA |
+| alnis_bias | scaling stage of four matched devices that turns 200 uA into 0.75 mA by the lengths of their emitter rppd, reference at the sinks' current density on one twentieth of an output tail's emitter rsil, common-base stage and base-current helper closing the loop onto vbn, start-up diode, supply-fed fallback reference whose fallback device a follower keeps out of saturation, pull-down on vbn | 0.2 mA + 2.5 mA |
 
 Every current sink carries about 0.1 V on its emitter rsil, because one vbn feeds them all at equal
 current density. Each drawn block uses repeated Nx = 1 devices. The terminations Rs, RL, R_CM and the
@@ -162,18 +162,30 @@ power-up note, which also gives the run without it). The follower sinks take the
 voltage in diode-connected devices, which drop one Vbe at any current, so the sinks stay below
 1.5 V when the stages run on the fallback reference at the hot, high-supply corner.
 
-With iref missing or late, the fallback reference in alnis_bias, fed from VCC through rsil, drives
-vbn through its own helper and feeds part of its current into the reference device's collector
-through a diode, so that the reference device runs in its active region. It holds the stages at
-about a quarter to a half of their current (row iref_fallback, which also checks that the fallback
-never takes over). Once iref flows, the fallback device asks for more than its feed gives and its
-node falls, so its helper turns off and iref alone sets the current. The injection diode is then
-left with 0.13 V (slow_hot) to 0.65 V (fast_cold) across it (injection_v of the levels bench in
-the `make levels` run named under Ports), and takes well under 0.1 uA. A capacitor across the helper's collector resistor holds its
-collector while the reference passes from iref to the fallback (helper handover note). A 300 kohm
-base resistor keeps the fallback device out of saturation in that state, and a 10 kohm base
-resistor does the same for the reference device in the moments before the injection
-reaches it (fallback saturation note).
+The reference device of alnis_bias runs at the sinks' current density, 0.75 mA in one Nx = 1
+device with 0.1 V on its emitter rsil, so the ratio to every stage is set by emitter resistors
+alone. iref cannot run such a device directly, so a scaling stage first turns it into 3.625 x iref:
+iref runs down a diode-connected device and its emitter rppd into the reference collector (col),
+and three followers at the same current density copy that drop onto their own emitter rppd into
+col. A common-base stage holds col at 0.6 to 0.75 V and passes the difference between the
+scaling stage and the reference to the loop node, which drives vbn through the base-current helper.
+
+With iref missing or late, the fallback reference, fed from VCC through rppd, feeds col through
+the injection diode, and the loop sets vbn so that the reference takes that current. The fallback
+device sits on vbn with the reference's emitter rsil, takes as much as the reference, and so
+splits the feed in two: the stages run at about a quarter to a half of their current (row
+iref_fallback, which also checks that the fallback never takes over). Once iref flows, the
+fallback device asks for 0.75 mA, more than its feed gives at any corner. A follower from the
+common-base stage's bias node supplies the rest, so the device stays active and its collector
+near col, and the injection diode is left with 0.46 V across it at typical (injection_v of
+`signoff sim signoff/alnis.toml levels --corner tt` on commit d55aa03, the bias block extracted)
+and passes well under 1 uA. While the supply ramps, a diode from
+col to the reference's emitter holds the reference one Vbe above its emitter until the loop
+closes, the loop's compensation capacitor goes to VCC so that the loop closes as soon as the
+supply allows, and a resistor from the fallback device's collector lifts vbn with the feed. The
+reasons for each device stand beside it in `ip/alnis_bias.sp`, and the runs that led to them in
+the failure notes on the bias loop step, the start-up ramp, the fallback clamp, the fallback ramp
+and the helper on the fallback. No simulator option helps any of these runs converge.
 
 ## Coil model
 
@@ -216,12 +228,12 @@ a model, since the kit has no inductor model and Magic extracts no inductance.
 | cell | area and extracted wiring | matching |
 |---|---|---|
 | alnis_outdrv | 23762 um2, 1172 fF of wiring | pair as a cross-coupled quad, tails in checkerboard rows above and below, degeneration on the centre line, back-terminations mirrored |
-| alnis_bias | 10077 um2, 342 fF | helper, reference diode, reference, fallback device and fallback helper in one row with the reference in the middle, emitter rsil of reference and fallback side by side |
+| alnis_bias | 19213 um2, 331 fF | the scaling stage, the reference and the fallback device in one row of sixteen with the reference in the middle, a substrate tie beside every device, the scaling stage's emitter rppd side by side, the reference's and the fallback device's emitter rsil side by side, pins on TopMetal2 at the block's edges |
 | alnis_ladder | 22912 um2, 382 fF | the N side is the P side mirrored about the centre line, with vtl, R_CM and the decoupling capacitor on that line |
 
 The areas and wiring capacitances are figures of `signoff run` on each block's analog configuration
 on 2026-12-25, from the extracted layouts (the output driver on commit fdbd02d, the ladder on 38a9e37 and the
-bias block on commit 4c26b69, each equal to the block as it stands). Each drawn block has a configuration of kind analog (`signoff/alnis_outdrv.toml`,
+bias block on commit d55aa03, each equal to the block as it stands). Each drawn block has a configuration of kind analog (`signoff/alnis_outdrv.toml`,
 `signoff/alnis_bias.toml`, `signoff/alnis_ladder.toml`) with the five corners, DRC, LVS, the
 extraction and one row on the block alone with its real neighbours as load. In
 `signoff/alnis.toml` the three blocks carry a layout key, so every row there simulates them from
