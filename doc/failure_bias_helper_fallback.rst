@@ -9,5 +9,5 @@ tree on commit 8b0259b). With iref flowing the same rppd left xqh with 0.5 V of 
 slow_hot. No single resistor serves both currents.
 
 The collector rppd is now 0.65 kohm, and a 2.5 kohm rppd from the helper's collector to vss loads
-it by a further 0.6 to 0.9 mA, so the drop varies far less between the two states. iref_absent
+it by a further 0.5 to 0.8 mA, so the drop varies far less between the two states. iref_absent
 then read 1.26 V at tt and 1.36 V at fast_cold, on the pre-driver and the output tails.

@@ -1,7 +1,7 @@
 Bias loop overshoot after a step of iref
 ========================================
 
-In the rebuilt alnis_bias the scaling stage drives its 3.625 x iref straight into col, and the
+In the rebuilt alnis_bias the scaling stage drives about 3.7 x iref straight into col, and the
 common-base stage xqcb passes the difference between that current and the reference's to h. Its
 standing current is only 20 to 40 uA, so it can follow a fall of its emitter current by that much
 and no more. The biasstep bench raises iref by 10% in 20 ps, which puts about 75 uA into col at

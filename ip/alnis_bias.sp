@@ -2,9 +2,9 @@
 
 * scaling stage, 200 ua to 750 ua into col
 * iref runs down xq1 and its emitter rppd into col, and the three followers xqx copy its
-* 0.15 v drop onto their own emitter rppd, so the stage gives 3.625 x iref with the ratio set by
-* the resistor lengths. each follower runs at 181 ua against the 200 ua of xq1, so the vbe gap
-* between them is about 2 mv
+* 0.15 v drop onto their own emitter rppd, so the stage gives about 3.7 x iref with the ratio set
+* by the resistor lengths. each follower runs at about 180 ua against the 200 ua of xq1, so the
+* vbe gap between them is about 2 mv
 xq1 iref iref e1 vss npn13G2 Nx=1
 xr1 e1 col vss rppd w=2u l=5.77u b=0
 xqx1 k iref ex1 vss npn13G2 Nx=1
@@ -18,7 +18,7 @@ xrx3 ex3 col vss rppd w=2u l=6.6u b=0
 xqdx1 vcc vcc k vss npn13G2 Nx=1
 xqdx2 vcc vcc k vss npn13G2 Nx=1
 xqdx3 vcc vcc k vss npn13G2 Nx=1
-* keep-alive, about 60 ua, so the diodes still drop a vbe while the followers are off
+* keep-alive, 30 to 80 ua, so the diodes still drop a vbe while the followers are off
 xrka k vss vss rhigh w=0.5u l=11u b=0
 * the capacitor filters the stage's drive, so a fast step of iref reaches col no faster than
 * the common-base stage can follow. a step beyond its own 30 ua cuts it off, and the loop then
@@ -29,16 +29,16 @@ xcin iref col cap_cmim w=36u l=36u
 xqref col vbn eref vss npn13G2 Nx=1
 xrref eref vss vss rsil w=1u l=17.82u b=0
 * start-up diode: holds col one vbe above eref until vbn has risen, so xqref never sees the
-* supply ramp. in operation it has 0.5 v or less and passes well under 1 ua
+* supply ramp. in operation it has 0.65 v or less and passes well under 0.1 ua
 xqsu col col eref vss npn13G2 Nx=1
 
 * common-base stage, col to h
 * it holds col near 0.7 v and passes the difference between the scaling stage and xqref to h.
-* its own 20 to 40 ua enter col too, which the scaling ratio allows for
+* its own 18 to 43 ua enter col too, which the scaling ratio allows for
 xqcb h bias col vss npn13G2 Nx=1
 xrh vcc h vss rppd w=0.5u l=48u b=0
-* two diodes set the base, so col tracks a vbe over temperature and xqref keeps 0.2 to 0.3 v of
-* forward vbc at most
+* two diodes set the base, so col tracks a vbe over temperature and xqref keeps 0.27 to 0.36 v of
+* forward vbc
 xqd1 bias bias mid vss npn13G2 Nx=1
 xqd2 mid mid vss vss npn13G2 Nx=1
 xrd vcc bias vss rhigh w=0.5u l=36.8u b=0
@@ -47,9 +47,9 @@ xrd vcc bias vss rhigh w=0.5u l=36.8u b=0
 xch h vcc cap_cmim w=10u l=10u
 
 * base-current helper and pull-down
-* the collector rppd takes 0.4 to 0.9 v, so the helper stays below 1.45 v at 2.625 v. the rppd
-* to vss loads it by a further 0.6 to 0.9 ma: the helper's own current falls to about 0.15 ma on
-* the fallback, where the feed reaches vbn through xrs, and would leave too little drop
+* the collector rppd takes 0.65 to 0.95 v, so the helper stays below 1.45 v at 2.625 v. the rppd
+* to vss loads it by a further 0.5 to 0.8 ma: the helper's own current of about 0.5 ma falls far
+* lower on the fallback, where the feed reaches vbn through xrs, and would leave too little drop
 xqh chelp h vbn vss npn13G2 Nx=1
 xrhc vcc chelp vss rppd w=2u l=5u b=0
 xrck chelp vss vss rppd w=2u l=19.2u b=0
@@ -65,10 +65,10 @@ xqinj fb fb col vss npn13G2 Nx=1
 xqfb cfb vbn efb vss npn13G2 Nx=1
 xrfbe efb vss vss rsil w=1u l=17.82u b=0
 * with iref flowing, xqfb asks 0.75 ma, more than the feed gives at any corner. xqcl supplies the
-* rest from k and holds cfb near col, so xqfb stays active with 0.45 v or more, and fb sits 0.4 to
+* rest from k and holds cfb near col, so xqfb stays active with 0.38 v or more, and fb sits 0.4 to
 * 0.55 v above col, where xqinj passes under 1 ua
 xqcl k bias cfb vss npn13G2 Nx=1
-* the collector rppd takes 0.15 to 0.3 v of xqfb's vce in the fallback state
+* the collector rppd takes 0.2 to 0.35 v of xqfb's vce in the fallback state
 xrc fb cfb vss rppd w=1u l=4.2u b=0
 * while xqfb is still off at power-up, this rppd passes the feed to vbn: cfb stays a resistor drop
 * below fb, and vbn rises with the supply

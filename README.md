@@ -164,7 +164,7 @@ voltage in diode-connected devices, which drop one Vbe at any current, so the si
 
 The reference device of alnis_bias runs at the sinks' current density, 0.75 mA in one Nx = 1
 device with 0.1 V on its emitter rsil, so the ratio to every stage is set by emitter resistors
-alone. iref cannot run such a device directly, so a scaling stage first turns it into 3.625 x iref:
+alone. iref cannot run such a device directly, so a scaling stage first turns it into about 3.7 x iref:
 iref runs down a diode-connected device and its emitter rppd into the reference collector (col),
 and three followers at the same current density copy that drop onto their own emitter rppd into
 col. A common-base stage holds col at 0.6 to 0.75 V and passes the difference between the
