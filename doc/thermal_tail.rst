@@ -1,53 +1,112 @@
-Thermal tail and the gain reference
-===================================
+Thermal tail
+============
 
-The channel's differential gain rises by about 0.4 dB between a few MHz and a few hundred MHz, and
-a step that is held settles within 0.3 ns to about 96% of its final value and creeps the rest of
-the way over the next 20 ns. Both are one effect, the self-heating of the npn13G2 devices. In a
-degenerated pair the side that carries more current dissipates more, its Vbe falls by about
-1.5 mV/K with the kit's thermal resistance of about 11 kK/W per Nx = 1 device, and its current
-grows further. The thermal time constant of about 5 ns puts the pole and zero of the resulting
-doublet between about 1 and 100 MHz.
+Each npn13G2 heats with its own dissipation, and its Vbe falls by about 1.5 mV/K. In a degenerated
+pair the side that carries more current dissipates more, so its current grows further. The channel's
+DC gain is therefore above its mid-band gain, and a held step creeps towards its final level after
+the edge. The devices' own thermal time constant is near 5 ns (Nx = 1), but the feedback through
+their current stretches the creep to a time constant near 10 ns.
 
-Runs at typical on copies of the schematic with selft=0 on the devices of one block at a time show
-the cause (steplong bench, tail_pct from 0.3 ns to 20 ns after the edge). These were dev runs on the
-design before the follower sinks got their collector diodes; the rows doublet and thermal_tail give
-the figures of the design as it stands.
+Both pairs cancel their share electrically. A series rsil and cap_cmim across the degeneration
+lowers the degeneration above its zero, so the gain in the signal band rises by the share that
+heating adds at DC, and a step starts near its final level.
 
 .. list-table::
    :header-rows: 1
 
-   * - self-heating
-     - tail_pct
-     - doublet_db
-   * - on in every block
-     - 4.05%
-     - 0.436 dB
-   * - off in every block
-     - 0.004%
-     - 0.0 dB
-   * - off in alnis_outdrv only
-     - 1.21%
+   * - stage
+     - branch across the degeneration
+     - lift of the gain
+     - time constant
+   * - alnis_predrv
+     - 1.4 kohm rsil, 10.2 pF (two cap_cmim)
+     - about 2.2%
+     - 14 ns
+   * - alnis_outdrv
+     - two branches of 558 ohm rsil and 14.6 pF, one from each emitter (output driver thermal
+       note)
+     - about 3.5%
+     - 9 ns
+
+The lift is in rsil because heating adds most at fast_cold and least at slow_hot, and rsil is
+lowest at fast_cold and highest at slow_hot, so the lift follows in part. The branches' time
+constants are at or above the creep's own. A branch that decays faster than the heating builds up
+leaves the output above its later level, which the step bench reads as overshoot (channel
+overshoot note): with 5 ns branches in both stages the step overshoot at fast_cold read 3.27%.
+
+Which stage carried the tail
+----------------------------
+
+Runs of the steplong bench (tail_pct, the output's movement from 0.3 ns to 20 ns after one held
+edge, as a share of the step) with selft=0 on one block's devices, on copies of commit b51d7c7
+(before either branch, drawn blocks extracted, `signoff sim signoff/alnis.toml steplong`):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - every block heating
+     - pre-driver not heating
+     - input buffer not heating
+   * - tt
+     - 4.04%
+     - 2.14%
+     - 4.73%
+   * - slow_hot
+     - 1.90%
+     - 1.06%
      -
-   * - off in alnis_predrv only
-     - 2.27%
+   * - slow_cold
+     - 4.10%
+     - 2.06%
      -
-   * - off in alnis_inbuf only
-     - 4.74%
+   * - fast_cold
+     - 6.18%
+     - 3.39%
+     -
+   * - fast_hot
+     - 3.54%
+     - 2.07%
      -
 
-The output driver gives about 2.8 points of the tail and the pre-driver about 1.8. The followers
-work against it by about 0.7. With self-heating off, the DC gain is also 0.5 dB higher, which
-shows that the thermal feedback lowers the gain at DC and not in the signal band.
+The pre-driver carried about 1.9 points at tt and 2.8 at fast_cold, the output driver most of the
+rest (2.7 points at tt in its own block bench, output driver thermal note), and the followers work
+against the tail by about 0.7 points. The same commit, run for 41 ns, left 34.0 mV of the 0.71 V
+step at 1.3 ns, 18.8 mV at 8 ns, 9.0 mV at 16 ns and 1.7 mV at 31 ns at tt, a time constant of
+about 10.5 ns.
 
-The ac bench now sweeps from 10 kHz, so bw and atten20 are taken against the DC gain as the
-specification words them, and it prints doublet_db (largest gain below 1 GHz less the DC gain). A
-new bench, steplong, holds one edge for 20 ns and prints tail_pct. Both are printed rows that gate
-nothing.
+After the branches the channel reads the following (`signoff sim signoff/alnis.toml steplong
+step`, copy of commit 8eaa9df's circuits with the output driver of bc094e4, drawn blocks extracted).
 
-The tail does not close the PRBS7 eye, whose longest run is seven bits (0.7 ns), and the step rows
-are met with it. For data with long runs it is a pattern-dependent error of up to about 4% of the
-swing, so the circuit should reduce it in a later revision. More devices in the output pair and
-in the pre-driver (less thermal resistance per milliampere) or more degeneration against the same
-swing would both do so, at the cost of input capacitance or gain. The present design leaves it as
-it is, and the channel model will have to carry it.
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - tail_pct before
+     - tail_pct after (signed)
+     - step overshoot after
+   * - tt
+     - 4.04%
+     - +0.34%
+     - 0.10%
+   * - slow_hot
+     - 1.90%
+     - -0.21%
+     - 0.01%
+   * - slow_cold
+     - 4.10%
+     - +0.37%
+     - 0.01%
+   * - fast_cold
+     - 6.18%
+     - +0.87%
+     - 2.22%
+   * - fast_hot
+     - 3.54%
+     - -0.08%
+     - 0.74%
+
+The row thermal_tail holds tail_pct, as a magnitude, at 1.5% at every corner. The steplong bench
+also prints the step's undershoot and overshoot against the level 20 ns after the edge
+(undershoot_20n_pct, overshoot_20n_pct), which gate nothing. The figures of the sign-off run are in
+the README's table.

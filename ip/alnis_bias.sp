@@ -1,63 +1,76 @@
 .subckt alnis_bias iref vbn vcc vss
 
-* reference, nx=1 at 200 ua
-* the emitter rsil puts 0.1 v plus the vbe gap to the sinks' 0.75 ma density on it
-* the 10 kohm base resistor drops 4 mv at the nominal base current. it keeps xqref out of deep
-* saturation in the moments before the fallback's injection reaches its collector, in which
-* ngspice stops with a timestep too small
-xqref col bref eref vss npn13G2 Nx=1
-xrbref vbn bref vss rppd w=0.5u l=19u b=0
-* 109.5 um rather than 110 centres the drivers' current in its 27 to 33 ma window over the
-* crossings of process, supply and temperature
-xrref eref vss vss rsil w=1u l=109.5u b=0
+* scaling stage, 200 ua to 750 ua into col
+* iref runs down xq1 and its emitter rppd into col, and the three followers xqx copy its
+* 0.15 v drop onto their own emitter rppd, so the stage gives about 3.7 x iref with the ratio set
+* by the resistor lengths. each follower runs at about 180 ua against the 200 ua of xq1, so the
+* vbe gap between them is about 2 mv
+xq1 iref iref e1 vss npn13G2 Nx=1
+xr1 e1 col vss rppd w=2u l=5.77u b=0
+xqx1 k iref ex1 vss npn13G2 Nx=1
+xrx1 ex1 col vss rppd w=2u l=6.6u b=0
+xqx2 k iref ex2 vss npn13G2 Nx=1
+xrx2 ex2 col vss rppd w=2u l=6.6u b=0
+xqx3 k iref ex3 vss npn13G2 Nx=1
+xrx3 ex3 col vss rppd w=2u l=6.6u b=0
+* collector diodes, one vbe below vcc at any current
+* they keep the followers below 1.45 v when iref is absent and the followers carry nothing
+xqdx1 vcc vcc k vss npn13G2 Nx=1
+xqdx2 vcc vcc k vss npn13G2 Nx=1
+xqdx3 vcc vcc k vss npn13G2 Nx=1
+* keep-alive, 30 to 80 ua, so the diodes still drop a vbe while the followers are off
+xrka k vss vss rhigh w=0.5u l=11u b=0
+* the capacitor filters the stage's drive, so a fast step of iref reaches col no faster than
+* the common-base stage can follow. a step beyond its own 30 ua cuts it off, and the loop then
+* overshoots by 30 to 70%
+xcin iref col cap_cmim w=36u l=36u
 
-* collector diode
-* it keeps the reference's vce at one vbe instead of two, at any current, so also while
-* iref ramps up
-xqdref iref iref col vss npn13G2 Nx=1
+* reference, nx=1 at 0.75 ma with 0.1 v on an emitter rsil that is one twentieth of an output tail's
+xqref col vbn eref vss npn13G2 Nx=1
+xrref eref vss vss rsil w=1u l=17.82u b=0
+* start-up diode: holds col one vbe above eref until vbn has risen, so xqref never sees the
+* supply ramp. in operation it has 0.65 v or less and passes well under 0.1 ua
+xqsu col col eref vss npn13G2 Nx=1
 
-* base-current helper
-* the shared collector rppd takes about 0.5 v so the helpers stay below 1.45 v at 2.625 v,
-* also on the fallback, where vbn sits lower
-xqhelp chelp iref vbn vss npn13G2 Nx=1
-xrhelp vcc chelp vss rppd w=1u l=7.5u b=0
-* the capacitor holds chelp while the reference is handed from iref to the fallback, when both
-* helpers are briefly off and chelp would rise towards vcc (1.47 v of vce at fast_hot). it sits
-* across rhelp rather than to ground, so that chelp follows a supply ramp: to ground it held the
-* helper in saturation during the ramp, where ngspice stopped with a timestep too small
-xchelp chelp vcc cap_cmim w=20u l=20u
+* common-base stage, col to h
+* it holds col near 0.7 v and passes the difference between the scaling stage and xqref to h.
+* its own 18 to 43 ua enter col too, which the scaling ratio allows for
+xqcb h bias col vss npn13G2 Nx=1
+xrh vcc h vss rppd w=0.5u l=48u b=0
+* two diodes set the base, so col tracks a vbe over temperature and xqref keeps 0.27 to 0.36 v of
+* forward vbc
+xqd1 bias bias mid vss npn13G2 Nx=1
+xqd2 mid mid vss vss npn13G2 Nx=1
+xrd vcc bias vss rhigh w=0.5u l=36.8u b=0
+* loop compensation on h. it goes to vcc, so h follows a supply ramp and the loop closes as soon
+* as the supply allows
+xch h vcc cap_cmim w=10u l=10u
 
-* fallback reference, fed from the supply
-* it holds the stages at about a quarter to a half of their current while iref is late or missing,
-* which keeps every vce below 1.5 v. rfb is rsil so that its current stays nearly flat from
-* fast_cold to fast_hot, below what qfb would take from vbn. once iref flows, qfb can sink no
-* more than rfb gives, fb falls, its helper turns off and iref alone sets vbn.
-* the 300 kohm base resistor keeps qfb out of saturation in that state: the base current it
-* would draw there drops enough vbe to hold qfb at rfb's current with 0.3 v or more of vce.
-* the capacitor lets its base follow vbn at once, so the fallback turns off at power-up
-* without an overcurrent
-xqfb cfb bfb efb vss npn13G2 Nx=1
-xrbfb vbn bfb vss rhigh w=0.5u l=110u b=0
-xcbfb vbn bfb cap_cmim w=8u l=8u
-xrefb efb vss vss rsil w=1u l=110u b=0
-* the diode takes one vbe, so qfb sits at about one vbe instead of two
-xqdfb fb fb cfb vss npn13G2 Nx=1
-xrfb vcc fb vss rsil w=1u l=1250u b=0
-xqhfb chelp fb vbn vss npn13G2 Nx=1
-
-* injection diode from the fallback into the reference collector
-* with iref absent it feeds part of the fallback current to xqref, so the reference runs in its
-* active region instead of saturating with no collector current. it goes to col rather than to
-* the iref pin because through xqdref as well it left col two vbe below fb, about 50 mv above
-* eref, and at fast_cold ngspice then stopped on xqref with a timestep too small. with iref
-* flowing, fb sits 0.13 v (slow_hot) to 0.65 v (fast_cold) above col, against 0.83 v while the
-* diode injects 90 ua at fast_cold, so it passes well under 0.1 ua into the mirror
-xqinj fb fb col vss npn13G2 Nx=1
-
-* pull-down, about 0.3 ma
-* the helpers' standing load, which keeps their loop fast
+* base-current helper and pull-down
+* the collector rppd takes 0.65 to 0.95 v, so the helper stays below 1.45 v at 2.625 v. the rppd
+* to vss loads it by a further 0.5 to 0.8 ma: the helper's own current of about 0.5 ma falls far
+* lower on the fallback, where the feed reaches vbn through xrs, and would leave too little drop
+xqh chelp h vbn vss npn13G2 Nx=1
+xrhc vcc chelp vss rppd w=2u l=5u b=0
+xrck chelp vss vss rppd w=2u l=19.2u b=0
+* pull-down, about 0.3 ma: the helper's standing load, and vbn low with everything off
 xrpd vbn vss vss rppd w=1u l=12.1u b=0
 
-* loop compensation on the high-impedance reference collector
-xccomp iref vss cap_cmim w=12u l=12u
+* fallback reference, fed from the supply
+* with iref absent, xqinj feeds col and the loop sets vbn so that xqref takes that current. xqfb
+* sits at vbn with the reference's emitter rsil, so it takes as much as xqref and the feed splits
+* in two: the stages run at a quarter to a half of their current
+xrfb vcc fb vss rppd w=1u l=11.5u b=0
+xqinj fb fb col vss npn13G2 Nx=1
+xqfb cfb vbn efb vss npn13G2 Nx=1
+xrfbe efb vss vss rsil w=1u l=17.82u b=0
+* with iref flowing, xqfb asks 0.75 ma, more than the feed gives at any corner. xqcl supplies the
+* rest from k and holds cfb near col, so xqfb stays active with 0.38 v or more, and fb sits 0.4 to
+* 0.55 v above col, where xqinj passes under 1 ua
+xqcl k bias cfb vss npn13G2 Nx=1
+* the collector rppd takes 0.2 to 0.35 v of xqfb's vce in the fallback state
+xrc fb cfb vss rppd w=1u l=4.2u b=0
+* while xqfb is still off at power-up, this rppd passes the feed to vbn: cfb stays a resistor drop
+* below fb, and vbn rises with the supply
+xrs cfb vbn vss rppd w=1u l=9.6u b=0
 .ends alnis_bias
