@@ -89,10 +89,13 @@ crossings: build
 	$(PYTHON) tools/crossings_table.py
 
 # rc extraction of the drawn blocks outside CI, recorded in doc/rc.rst: each block's own
-# configuration, then the channel's ac, step and levels benches at the five corners
+# configuration, then the channel's ac, step and levels benches at the five corners; a block run
+# that ends in FAIL is recorded too, and only one that cannot run stops the target
 rc: build
 	$(PYTHON) tools/rc_configs.py $(CONFIGS)
-	for cell in $(LAYOUT_CELLS); do signoff run -j $(or $(JOBS),4) build/rc/$${cell}_rc.toml || exit 1; done
+	for cell in $(LAYOUT_CELLS); do \
+	  signoff run -j $(or $(JOBS),4) build/rc/$${cell}_rc.toml; status=$$?; [ $$status -le 1 ] || exit $$status; \
+	done
 	for corner in tt slow_hot slow_cold fast_cold fast_hot; do \
 	  signoff sim -j $(or $(JOBS),4) build/rc/alnis_rc.toml ac step levels --corner $$corner --out build/rc/alnis_$$corner || exit 1; \
 	done

@@ -58,10 +58,14 @@ def devices(cells, cell, path, nodes):
 
 
 def groups(found):
-    """Devices that share collector and emitter nets, probed once."""
+    """Devices that share collector and emitter nets, probed once.
+
+    A device whose collector and emitter are one net (a shorted dummy) has no Vce to probe.
+    """
     merged = {}
     for name, collector, emitter in found:
-        merged.setdefault((collector, emitter), []).append(name)
+        if collector != emitter:
+            merged.setdefault((collector, emitter), []).append(name)
     return merged
 
 
@@ -256,7 +260,8 @@ def main():
         Path(args.benches, f"{name}.sp").write_text(vce_bench(name, title, merged, **options))
     body = "\n".join(control_lines(merged, "25n"))
     Path(args.benches, "iref_absent.sp").write_text(ABSENT.format(saves="\n".join(saves(merged)), body=body))
-    print(f"{len(found)} npn13G2 in {len(merged)} probe groups")
+    shorted = len(found) - sum(len(names) for names in merged.values())
+    print(f"{len(found)} npn13G2 in {len(merged)} probe groups, {shorted} shorted dummies left out")
 
 
 if __name__ == "__main__":

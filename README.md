@@ -138,10 +138,10 @@ to 471 mVppd there.
 | cell | contents | design current |
 |---|---|---|
 | alnis_inbuf | 50 ohm rsil termination to VCC, five-device emitter follower per side, sinks with five collector diodes and an emitter rsil per side | 2 x 4 mA |
-| alnis_predrv | eight-device pair per side, 37 ohm rppd degeneration, split ten-device tails | 2 x 7.5 mA |
+| alnis_predrv | eight-device pair per side, 37 ohm rppd degeneration with a 1.4 kohm rsil and 10.2 pF cap_cmim branch across it against the thermal tail, split ten-device tails | 2 x 7.5 mA |
 | alnis_ladder | cap_cmim C1 to C7 per side, 6 ohm rsil in series with C5, composite Rs and RL of 50 ohm to vtl, composite R_CM of 26.9 ohm to VCC, 180 ohm rppd bleeder from vtl to ground, decoupling on vtl | 10.1 mA (bleeder) |
 | alnis_coil | L2, L4 and L6 with their couplings, series loss for Q = 10 at 7.5 GHz, Lc3 and Lc5 towards the taps | model |
-| alnis_outdrv | ten-device pair per side, 15 ohm composite degeneration, split twenty-device tails, 50 ohm composite back-terminations | 2 x 15 mA |
+| alnis_outdrv | ten-device pair per side with shorted dummies, 15 ohm composite degeneration in two halves, two 558 ohm rsil and 14.6 pF cap_cmim branches across it against the thermal tail, split twenty-device tails, 50 ohm composite back-terminations | 2 x 15 mA |
 | alnis_bias | scaling stage of four matched devices that turns 200 uA into 0.75 mA by the lengths of their emitter rppd, reference at the sinks' current density on one twentieth of an output tail's emitter rsil, common-base stage and base-current helper closing the loop onto vbn, start-up diode, supply-fed fallback reference whose fallback device a follower keeps out of saturation, pull-down on vbn | 0.2 mA + 2.5 mA |
 
 Every current sink carries about 0.1 V on its emitter rsil, because one vbn feeds them all at equal
@@ -157,8 +157,12 @@ maximum (the current density records of the output driver and the ladder).
 The ladder level is set by R_CM, which carries both pre-driver currents and the bleeder's 10.1 mA
 (about 0.68 V in operation). The bleeder alone keeps about 0.33 V across R_CM while the
 pre-driver is still off at power-up (both at typical, pre-driver power-up note), so that
-the pair's collectors never sit at VCC while its tails already pull its emitters down (pre-driver
-power-up note, which also gives the run without it). The follower sinks take their excess
+the pair's collectors never sit at VCC while its tails already pull its emitters down. Without the
+bleeder the pre-driver pair reached 1.57 to 1.60 V at the cold corners during the supply ramp with
+a 45 ohm R_CM, and neither a larger R_CM with diodes across it nor a diode in series with it kept
+both that peak and the output tails' headroom (ladder level power-up note). The bleeder therefore
+stays, and the supply power stays above the 140 mW budget (row power_budget, on the pending list).
+The follower sinks take their excess
 voltage in diode-connected devices, which drop one Vbe at any current, so the sinks stay below
 1.5 V when the stages run on the fallback reference at the hot, high-supply corner.
 
@@ -192,15 +196,20 @@ and the helper on the fallback. No simulator option helps any of these runs conv
 Each coil is one winding L2, L4, L6 with taps between the sections, k24 = k46 = 0.3 and k26 = 0.16.
 Without M26 its T-equivalent has the series arms L2 + M24, L4 + M24 + M46 and L6 + M46, and a
 negative inductance of -M24 and -M46 in the branches towards the taps. M26 also couples the two
-tap currents, so it has no exact T-equivalent. `tools/ladder_values.py --scale 1.14` takes it into
+tap currents, so it has no exact T-equivalent. `tools/ladder_values.py --scale 1.2` takes it into
 the arms as L2 + M24 + M26, L4 + M24 + M46 and L6 + M46 + M26, an approximation, and solves for the
-self inductances that make the arms equal the ladder's inductors after the 1.14 frequency scaling, and prints them with the mutuals, the loss
-resistances and the capacitors. The compensating inductances Lc3 = M24 and Lc5 = M46 are placed in
-series from the taps towards C3 and C5, which cancels the adjacent mutuals. M26 is left
-uncompensated. Every inductance carries a series resistance for Q = 10 at 7.5 GHz and 27 C, with a
-TC of 3.5e-3/K. The first cut was scaled by 1.2. Once the ac bench took its reference at 10 kHz
-instead of 10 MHz, below the self-heating doublet, the bandwidth at fast_cold read 9.09 GHz against
-the 9 GHz limit (a dev run of the ac bench on the schematic, 2026-12-25; bandwidth reference note), so the ladder, coil and capacitors were scaled down by 5% together.
+self inductances that make the arms equal the ladder's inductors after the 1.2 frequency scaling.
+It prints them with the mutuals, the loss resistances and the capacitors, and with `--write` puts
+them into the coil, the ladder's capacitors and their drawn sides. The compensating inductances
+Lc3 = M24 and Lc5 = M46 are placed in series from the taps towards C3 and C5, which cancels the
+adjacent mutuals. M26 is left uncompensated. Every inductance carries a series resistance for
+Q = 10 at 7.5 GHz and 27 C, with a TC of 3.5e-3/K.
+
+The scale was 1.14 while the ac bench took its reference from the AC sweep at 10 kHz. ngspice's AC
+analysis applies the npn13G2's self-heating with the wrong sign below about 200 MHz, so that
+reference lay 0.2 to 0.7 dB below the true DC gain, and the bandwidth against the DC gain from a
+.dc slope was 6.38 to 6.93 GHz where 6.86 to 8.31 GHz had been printed (AC self-heating note). The
+ladder, coil and capacitors were then scaled to 1.2 together (ladder re-centring note).
 
 ## Channel model
 
@@ -280,9 +289,10 @@ cases use signals with known answers. Every pytest case passes at present, so no
 
 | bench | figures |
 |---|---|
-| ac | gain_db, bw_ghz, atten20_db against the gain at 10 kHz, doublet_db |
+| ac | gain_db (DC, from a .dc slope of the source), midband_db (AC from 100 to 300 MHz), bw_ghz and atten20_db against the DC gain, doublet_db (DC less mid-band) |
 | step, step_edge5 | undershoot_pct, overshoot_pct, rise_ps (20 ps and 5 ps input edges) |
-| steplong | tail_pct, the output's movement from 0.3 ns to 20 ns after a held edge |
+| steplong | tail_pct, the output's movement either way from 0.3 ns to 20 ns after a held edge, with its sign in tail_signed_pct; undershoot_20n_pct and overshoot_20n_pct against the level 20 ns on |
+| selfheat | one npn13G2 stage's gain from a .dc slope, 2 ns and 200 ns transient steps and AC at 1 kHz and 300 MHz (AC self-heating note; no row) |
 | hd3 | hd3_dbc, vout_mvppd (1 GHz tone set to 600 mVppd out in two passes) |
 | noise | vn_uvrms (10 MHz to 10 GHz), and the density in noise.raw for the datasheet |
 | rl | rl_db (no load, pads kept) |
@@ -293,7 +303,7 @@ cases use signals with known answers. Every pytest case passes at present, so no
 | knee | knee_v and knee_line_v of one pre-driver tail (headroom note) |
 | prbs | eye_mv, swing_mvppd, eye_pct from an 800 mVppd source |
 | prbs_min | the same at 300 mVppd at the pins |
-| offset | vos_mv, 20 mismatch samples |
+| offset | vos_mv, 20 mismatch samples (row offset) and 100 (row offset100) |
 | biasstep | overshoot_pct of the output tail current after a 10% step of iref |
 | iref_absent | vce_max_v and fallback_pct with iref absent, late and removed |
 | hd3_swing | hd3_dbc, vout_mvppd at the output swing vout, for the datasheet's curve (`signoff/datasheet/alnis_datasheet.toml`, outside CI) |
@@ -312,20 +322,23 @@ draws the damping branch at the C3 row of the ladder and must fail the ladder's 
 model_undershoot, the undershoot of the fitted ladder's step with a zero rise time. With the 20 ps
 edges of the step bench the transistor undershoot row alone would not reveal it.
 
-Output offset is reported with no trim (row offset, 20 fixed-seed samples at typical).
-`make offset-split` runs the same bench with one block's mismatch at a time and records the result
-in `doc/offset_split.rst`, on the schematic. The output driver gives the largest part, then the
-pre-driver and the followers, while the ladder's passives and the bias block add little. Inside
-the output driver its pair gives about three times the sigma of its split tails, so the offset
-comes from the pair's Vbe mismatch times the gain of the stages that follow, not mainly from the
-split tails that feed one side each. The tails' degeneration and the split-tail topology therefore
-stay as they are. A lower offset would need more devices in the output pair and pre-driver pair
-(four times the devices halve their share) or a trim, which the specification leaves out.
+Output offset is reported with no trim (row offset, 20 fixed-seed samples at typical), and the
+row offset100 of the project's own holds it over 100 samples to 3 sigma of 20 mV. That row is not
+met (pending list). `make offset-split` runs the bench with one block's mismatch at a time and
+records the result in `doc/offset_split.rst`, on the schematic. The output driver gives the largest
+part, then the followers and the pre-driver, while the ladder's passives and the bias block add
+little. Inside the output driver its pair gives about three times the sigma of its split tails, so
+the offset comes from the pairs' Vbe mismatch times the gain of the stages that follow. 3 sigma of
+20 mV needs the variance cut by about 2.7, about 2.7 times the devices in every pair. The
+pre-driver's collectors would then put about 54 fF on a1, where C1 is 39 fF in all, and 14 devices
+a side in the output pair already cost 1.5 dB of return loss at slow_hot, so the pairs keep their
+sizes and a lower offset is left to a trim, which the specification leaves out.
 
-The channel's gain rises by about 0.4 dB below 1 GHz, and a held step creeps by about 4% of its
-height over 20 ns (rows doublet and thermal_tail at typical in the results table's run), both from the devices' self-heating (thermal tail note, rows doublet and
-thermal_tail). The crossings of process, supply and temperature that the five corners leave out
-are recorded in `doc/crossings.rst`.
+Self-heating raises the channel's DC gain above its mid-band gain, and a held step used to creep by
+about 4% of its height over 20 ns. A series rsil and cap_cmim across the degeneration of the
+pre-driver and of the output driver cancels it (thermal tail note), and the row thermal_tail holds
+the creep at 1.5% at every corner. The crossings of process, supply and temperature that the five
+corners leave out are recorded in `doc/crossings.rst`.
 
 Design notes are in `doc/`: the review tables in `doc/design_review.rst`, the notes on the power
 window, the headroom, the thermal tail, the crossings and the offset split, and one note per
