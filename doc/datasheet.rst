@@ -760,8 +760,8 @@ Layout
 
 The output driver, the bias block and the ladder's passives are drawn with the kit's fixed
 npn13G2 cell and its rsil, rppd, rhigh and cap_cmim PCells, by one KLayout script each in
-``layout/`` (``make layout`` writes ``build/gds/CELL.gds``). Each block has a ring of substrate
-ties on vss. In its own configuration of kind analog (``signoff/alnis_outdrv.toml``,
+``layout/`` (``make layout`` writes ``build/gds/CELL.gds``). Contacted substrate ties on vss lie
+within about 10 um of every npn13G2, because the kit's npn13G2 cell has no contacts in its ring. In its own configuration of kind analog (``signoff/alnis_outdrv.toml``,
 ``signoff/alnis_bias.toml``, ``signoff/alnis_ladder.toml``) each block passes the kit's DRC deck
 with no error and matches its schematic in LVS, and its extracted netlist holds the block's own
 row, in the runs of 2026-12-25 that section Layout of the README names. The coils, the input buffer
@@ -807,11 +807,68 @@ Bounding box of each top cell, read with KLayout's database module from build/gd
        checkerboard rows above and below, degeneration in two halves on the centre line above and
        below the pair, rows of substrate ties between the device rows, back-terminations mirrored
    * - alnis_bias
-     - helper, reference diode, reference, fallback device and fallback helper in one row with the
-       reference in the middle
+     - the scaling stage, the reference and the fallback device in one row of sixteen with the
+       reference in the middle, a substrate tie beside every device, the scaling stage's emitter
+       rppd side by side, the reference's and the fallback device's emitter rsil side by side
    * - alnis_ladder
      - the N side is the P side mirrored about the centre line, with vtl, R_CM and the decoupling
        capacitor on that line
+
+Block pins
+~~~~~~~~~~
+
+Each drawn block brings its supply and output pins to its edge on top metal, sized for the current
+that it carries at the worst corner with the input held at the rated maximum. The rated current is
+the smaller of the pin's metal and the vias under it, read by the kit's ratings at 105 C. The
+figures are from the current density records of the blocks (output driver, ladder level and bias
+block), from ``signoff sim`` runs at the five corners on the schematics named there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - pin
+     - layer and size
+     - rated (mA)
+     - worst case (mA)
+   * - alnis_outdrv
+     - vcc
+     - TopMetal2, 8 x 4 um at the top edge, 8 TopVia2
+     - 80
+     - 31.5, slow_hot
+   * - alnis_outdrv
+     - vss (two)
+     - TopMetal2, 6 x 6 um at each end of the vss band, 9 TopVia2 each
+     - 90 each
+     - 31.7, slow_hot, either pin alone
+   * - alnis_outdrv
+     - outp, outn
+     - TopMetal2, 3 um wide at the side edges, 5 TopVia2
+     - 48
+     - 2.49, slow_hot
+   * - alnis_ladder
+     - vcc
+     - TopMetal1, 36 x 9.5 um at the top edge, 72 TopVia1
+     - 100.8
+     - 27.13, fast_cold
+   * - alnis_ladder
+     - vss
+     - TopMetal1, 17 x 4.05 um at the bottom edge, 32 TopVia1
+     - 44.8
+     - 12.64, fast_cold
+   * - alnis_bias
+     - vcc, vss
+     - TopMetal2, 3 x 3 um at the left edge, 4 x 4 cuts a level and 2 x 2 TopVia1 below
+     - 6.4
+     - 2.9, fast_hot
+   * - alnis_bias
+     - iref, vbn
+     - TopMetal2, 3 x 3 um at the right edge
+     - 6.4
+     - 0.2 (iref), below 0.1 (vbn, base currents)
+
+The ladder's a1 and a7 ports are Metal1 at the heads of the Rs and RL rsil, where they join the
+coil model, and carry 6.85 mA and 6.06 mA at slow_hot with the input held (7.5 mA rated).
 
 .. figure:: alnis_outdrv_layout.png
    :alt: alnis_outdrv layout

@@ -230,8 +230,12 @@ model reference (`doc/model.rst`).
 
 The output driver, the bias block and the ladder's passives are drawn, each by one KLayout script
 in `layout/` that places the kit's fixed npn13G2 cell and the kit's rsil, rppd, rhigh and cap_cmim
-PCells by coordinates. `make layout` writes `build/gds/CELL.gds` and the pictures below. Each block
-has a ring of substrate ties on vss and its ports labelled on metal in its top cell. The coils stay
+PCells by coordinates. `make layout` writes `build/gds/CELL.gds` and the pictures below. Contacted
+substrate ties on vss lie within about 10 um of every npn13G2 (the kit's cell has no contacts in
+its ring, and Magic joins the substrate to vss, so LVS would not see a missing tie; the output
+driver's largest distance is 8.3 um from an emitter, measured by `tools/tie_distance.py`). Supply
+and output pins sit on top metal at the block edges, sized for their worst-case current (the
+datasheet's block pin table), and the ports are labelled on metal in each top cell. The coils stay
 a model, since the kit has no inductor model and Magic extracts no inductance.
 
 | cell | area and extracted wiring | matching |
