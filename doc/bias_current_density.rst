@@ -25,9 +25,13 @@ channel bench in which each resistor of alnis_bias carries a 0 V source (schemat
      - 0.81 mA, fast_cold
      - 1.96 mA (head)
    * - reference and fallback emitter rsil
-     - 1 um, heads 0.96 um of Metal1
+     - 2 um, heads 1.96 um of Metal1
      - 0.79 mA, fast_hot
-     - 0.96 mA (head)
+     - 1.96 mA (head)
+   * - emitter rsil to the vss bus
+     - 30 Via1 below, 12 x 12 cuts a level and 5 x 5 TopVia1 above
+     - 0.79 mA
+     - 12 mA
    * - fallback feed xrfb and collector rppd xrc
      - 1 um
      - 0.54 mA, fast_hot
@@ -48,10 +52,10 @@ channel bench in which each resistor of alnis_bias carries a 0 V source (schemat
      - 2 x 2 cuts a level
      - 1.31 mA (xrhc)
      - 1.6 mA
-   * - pin via stacks
+   * - pin via stacks, and the vss track's stack to its TopMetal1 strap
      - 4 x 4 cuts a level, 2 x 2 TopVia1
      - 2.9 mA
-     - 6.4 mA
+     - 5.6 mA (TopVia1)
    * - diode-connected collector diodes
      - Metal1 strips on both sides, 0.75 um
      - 0.33 mA each

@@ -228,12 +228,12 @@ a model, since the kit has no inductor model and Magic extracts no inductance.
 | cell | area and extracted wiring | matching |
 |---|---|---|
 | alnis_outdrv | 50043 um2, 1636 fF of wiring | pair as a cross-coupled quad with a shorted dummy at each end of its rows, tails in checkerboard rows above and below, degeneration in two halves on the centre line above and below the pair, rows of substrate ties between the device rows, back-terminations mirrored |
-| alnis_bias | 19213 um2, 331 fF | the scaling stage, the reference and the fallback device in one row of sixteen with the reference in the middle, a substrate tie beside every device, the scaling stage's emitter rppd side by side, the reference's and the fallback device's emitter rsil side by side, pins on TopMetal2 at the block's edges |
+| alnis_bias | 27935 um2, 369 fF | the scaling stage, the reference and the fallback device in one row of sixteen with the reference in the middle, a substrate tie beside every device, the scaling stage's emitter rppd side by side under their devices, the reference's and the fallback device's emitter rsil drawn alike above their devices on a TopMetal1 vss bus, pins on TopMetal2 at the block's edges with vss on the top edge between the two rsil |
 | alnis_ladder | 22912 um2, 382 fF | the N side is the P side mirrored about the centre line, with vtl, R_CM and the decoupling capacitor on that line |
 
 The areas and wiring capacitances are figures of `signoff run` on each block's analog configuration
 on 2026-12-25, from the extracted layouts (the output driver on commit 2ae5352, the ladder on 38a9e37 and the
-bias block on commit d55aa03, each equal to the block as it stands). Each drawn block has a configuration of kind analog (`signoff/alnis_outdrv.toml`,
+bias block on commit 7f67c95, each equal to the block as it stands). Each drawn block has a configuration of kind analog (`signoff/alnis_outdrv.toml`,
 `signoff/alnis_bias.toml`, `signoff/alnis_ladder.toml`) with the five corners, DRC, LVS, the
 extraction and one row on the block alone with its real neighbours as load. In
 `signoff/alnis.toml` the three blocks carry a layout key, so every row there simulates them from
