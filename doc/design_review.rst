@@ -337,7 +337,13 @@ figures are from RUNREF unless the case names another run.
        extraction never sees. With the output driver RC-extracted the channel drew 56.3 mA
        instead of 64.3 mA and lost 4.2 dB of DC gain.
      - breaks the gain and bw once counted
-     - SC3FIX
+     - The output driver's 8 ohm was drawn for its lower pair row, which reached the degeneration
+       through an edge link, and Magic's lumping gave it to every device. The degeneration is now
+       in two halves above and below the pair (3.5 to 4.8 ohm per device path). The ladder's stacks
+       in series with each resistor are under 2% of it and its lengths centred on the RC-extracted
+       values. The bias block's emitter resistors had 37 ohm of vias and strips in series, which
+       moved the drivers' current by up to 35% with RC extraction; they are redrawn on a TopMetal1
+       vss bus (output driver emitter wiring, ladder RC and bias RC notes).
      - make rc, RC extraction record
    * - SC4
      - The npn13G2 cell's p+ ring has no contacts, and the devices sat up to 67 um from a
@@ -358,7 +364,12 @@ figures are from RUNREF unless the case names another run.
      - The bias block grew by local fixes after ngspice stopped, rshunt stayed in the options, the
        mirror ratio rested on a trimmed Vbe gap, and a 10 mA bleeder costs 25 mW.
      - design quality, power
-     - SC6FIX
+     - The bias block is rebuilt: a scaling stage with ratioed emitter rppd turns iref into the
+       reference's 0.75 mA, so the reference runs at the sinks' density, a common-base loop drives
+       vbn through the helper, and the fallback device is kept active by a follower. rshunt is out
+       of every configuration. The bleeder stays, because without it the pre-driver pair reached
+       1.57 to 1.60 V during the supply ramp at the cold corners (ladder level power-up note), so
+       the 140 mW budget is not met.
      - rows vce, vce_edge5, vce_ramp200n, vce_ramp1u, the vce_noiref rows, iref_absent_vce,
        iref_fallback, bias_stable, power_budget
    * - SC7
@@ -370,12 +381,16 @@ figures are from RUNREF unless the case names another run.
    * - SC8
      - Offset sigma 10.6 mV over 20 samples, loosely estimated.
      - reported figure, loose
-     - SC8FIX
+     - The row offset100 holds 100 samples to 3 sigma of 20 mV. It is not met and stands on the
+       pending list with its analysis: the pairs would need about 2.7 times their devices, which
+       C1 and the output's return loss cannot take.
      - rows offset and offset100, offset split record
    * - SC9
      - The output pair had no dummies, and vbn coupled 12.6 fF to en against 3.9 fF to ep.
      - matching
-     - SC9FIX
+     - Shorted dummies at the ends of the output pair rows, and the lower tails' collector buses
+       ordered so that vbn couples 12.15 fF to ep and 12.17 fF to en; base to emitter 10.88 and
+       10.92 fF (output driver matching note).
      - offset rows, output driver layout
    * - SC10
      - A fresh clone meets a misleading error without a kit, targets rewrite committed
@@ -387,7 +402,10 @@ figures are from RUNREF unless the case names another run.
      - Without the bleeder R_CM carries only the pre-driver's 15 mA, so a 26.9 ohm R_CM leaves
        the ladder 0.27 V high and the pre-driver above 1.5 V at fast_cold.
      - blocks the design
-     - VR3FIX
+     - R_CM stays 26.9 ohm with the 180 ohm bleeder, which holds the level without a Vbe term and
+       keeps the pre-driver within its window at every corner (rows vce and headroom). A 45 ohm R_CM
+       without the bleeder, with diodes across it or in series, failed at power-up or on headroom
+       (ladder level power-up note).
      - rows vce, headroom, power_budget
    * - VR4
      - The operating point cannot remove the thermal tail, because the 0.2 V limit on Vbc keeps

@@ -75,38 +75,44 @@ against the tail by about 0.7 points. The same commit, run for 41 ns, left 34.0 
 step at 1.3 ns, 18.8 mV at 8 ns, 9.0 mV at 16 ns and 1.7 mV at 31 ns at tt, a time constant of
 about 10.5 ns.
 
-After the branches the channel reads the following (`signoff sim signoff/alnis.toml steplong
-step`, copy of commit 8eaa9df's circuits with the output driver of bc094e4, drawn blocks extracted).
+After the branches the channel reads the following (`signoff run signoff/alnis.toml` on commit
+96d1423, drawn blocks extracted; tail_signed_pct and overshoot_20n_pct from its steplong runs).
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - tail_pct before
-     - tail_pct after (signed)
-     - step overshoot after
+     - tail after (signed)
+     - overshoot against the level 20 ns on
+     - step overshoot
    * - tt
      - 4.04%
-     - +0.34%
-     - 0.10%
+     - +0.39%
+     - 0.00%
+     - 0.09%
    * - slow_hot
      - 1.90%
-     - -0.21%
-     - 0.01%
+     - -0.18%
+     - 0.32%
+     - 0.00%
    * - slow_cold
      - 4.10%
-     - +0.37%
+     - +0.40%
+     - 0.00%
      - 0.01%
    * - fast_cold
      - 6.18%
-     - +0.87%
-     - 2.22%
+     - +0.94%
+     - 1.08%
+     - 2.20%
    * - fast_hot
      - 3.54%
-     - -0.08%
-     - 0.74%
+     - -0.00%
+     - 0.69%
+     - 0.73%
 
 The row thermal_tail holds tail_pct, as a magnitude, at 1.5% at every corner. The steplong bench
 also prints the step's undershoot and overshoot against the level 20 ns after the edge
-(undershoot_20n_pct, overshoot_20n_pct), which gate nothing. The figures of the sign-off run are in
-the README's table.
+(undershoot_20n_pct, overshoot_20n_pct), which gate nothing. The doublet, DC less mid-band gain, fell from
+0.47 dB (commit b51d7c7) to 0.06 dB at tt (row doublet).
