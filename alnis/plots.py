@@ -101,8 +101,12 @@ def plot_ac(frequency, gain, dc_gain, png):
     figures = _checked(measure.ac_figures(frequency, gain, dc_gain=dc_gain))
     gain_db = 20.0 * np.log10(np.abs(gain))
 
+    # below about 200 mhz ngspice's ac analysis gets the self-heating wrong, so the sweep is drawn
+    # from 100 mhz and the dc gain from the .dc slope stands beside it
+    shown = frequency >= measure.MIDBAND_HZ[0]
     figure, axes = _figure()
-    axes.semilogx(frequency / 1e9, gain_db, color="tab:blue", linewidth=1.0)
+    axes.semilogx(frequency[shown] / 1e9, gain_db[shown], color="tab:blue", linewidth=1.0)
+    axes.axhline(figures["gain_db"], color="tab:green", linewidth=0.6, linestyle=":")
     axes.axhline(figures["gain_db"] - 3.0, color="0.4", linewidth=0.5, linestyle="--")
     axes.axvline(figures["bw_ghz"], color="tab:red", linewidth=0.6, linestyle="--")
     axes.plot([20.0], [figures["gain_db"] - figures["atten20_db"]], "o", color="tab:red", markersize=4)

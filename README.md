@@ -114,7 +114,7 @@ CORNER=slow_hot` takes another corner.
 The eye above, and the frequency and step responses below, are from the typical corner with the
 three drawn blocks extracted. They are generated files, written by `make eye` and `make plots`
 through `alnis/plots.py` from `signoff sim` runs of the prbs, ac and step benches on 2026-12-25,
-on commit 4c26b69, whose circuits and benches equal those of the results table's run.
+on commit 3fa1719, whose circuits and benches equal those of the results table's run.
 
 ![Differential gain at typical](doc/ac_tt.png)
 ![Step response at typical](doc/step_tt.png)
@@ -124,16 +124,16 @@ on commit 4c26b69, whose circuits and benches equal those of the results table's
 | port | direction | level, tt (corners) | function |
 |---|---|---|---|
 | inp, inn | in | VCC | data, 50 ohm to VCC per side, rated 300 to 500 mVppd differential at the pins |
-| outp, outn | out | VCC - 0.77 V (0.63 to 0.96 V below VCC) | data into 100 ohm differential, 670 mVppd PRBS7 swing at typical |
-| iref | in | 1.80 V (1.65 to 1.90 V) | 200 uA reference current into the pin |
+| outp, outn | out | VCC - 0.76 V (0.66 to 0.90 V below VCC) | data into 100 ohm differential, 707 mVppd PRBS7 swing at typical |
+| iref | in | 1.66 V (1.48 to 1.77 V) | 200 uA reference current into the pin |
 | vcc | supply | 2.375 to 2.625 V | |
 | vss | ground | 0 V | |
 
 The levels are figures of the `levels` bench, from `make levels` (`signoff sim` at the five
-corners, the drawn blocks extracted) on 2026-12-25, on commit 4c26b69; `signoff run` leaves that
+corners, the drawn blocks extracted) on 2026-12-25, on commit 96d1423; `signoff run` leaves that
 bench out because no row holds it. The swing is the prbs bench's swing_mvppd at typical in the
-run named above the results table. The supply current in the `levels` bench is 64.3 mA at
-typical and 62.6 to 65.2 mA over the corners. The channel is non-inverting from inp to outp. It
+run named above the results table. The supply current in the `levels` bench is 66.0 mA at
+typical and 63.2 to 69.6 mA over the corners. The channel is non-inverting from inp to outp. It
 runs from -20 to 105 C. The rated input is given at the pins. The 50 ohm rsil termination passes
 0.43 to 0.59 of a 50 ohm source to the pins over the corners (the divider that the prbs_min bench
 prints in the results table's run, input buffer as schematic), so a source of 800 mVppd gives 345
