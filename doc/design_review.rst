@@ -303,7 +303,7 @@ The channel signed off with three drawn blocks was read again as netlists, layou
 and its benches were run on a copy with a one-device deck, a 20 ns step, a .dc slope and an RC
 extraction of the drawn blocks added. The plan's review of its corrections found VR3 and VR4 on the
 way there. Each case gives the fix in the design and the row or run that covers it now. The
-figures are from RUNREF unless the case names another run.
+figures are from the signoff run on commit 96d1423 unless the case names another run.
 
 .. list-table::
    :header-rows: 1

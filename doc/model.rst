@@ -82,6 +82,13 @@ file is missing or garbled, or a fit fails.
    * - noise_uvrms
      - the noise density integrated from 10 MHz to 10 GHz
 
+The records below were made on the commits that each names, before the thermal cancellation
+branches, the ladder's re-centring at scale 1.2 and the rebuilt bias block, and were not run again
+on the present design. The model rows of the README's results table (model_rise, model_eye,
+model_undershoot) are from the signoff run on commit 96d1423. The model still fits its
+low-frequency part from AC sweeps, which ngspice's self-heating error affects below about 200 MHz
+(AC self-heating note).
+
 Coupling zeros
 --------------
 
