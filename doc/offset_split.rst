@@ -17,35 +17,35 @@ mm_ok.
      - sigma (mV)
      - share of the variance sum (%)
    * - alnis_outdrv
-     - 68
-     - 9.15
-     - 46
-   * - alnis_predrv
-     - 39
-     - 7.47
-     - 30
+     - 80
+     - 8.19
+     - 42
    * - alnis_inbuf
      - 34
-     - 6.52
-     - 23
+     - 6.85
+     - 30
+   * - alnis_predrv
+     - 42
+     - 6.59
+     - 27
    * - alnis_ladder
-     - 23
-     - 1.08
+     - 22
+     - 1.01
      - 1
    * - alnis_bias
-     - 16
+     - 33
      - 0.00
      - 0
    * - root-sum-square of the five
      -
-     - 13.53
+     - 12.59
      - 100
    * - every block (full run)
-     - 180
-     - 11.34
+     - 211
+     - 14.96
      -
 
-The largest contributor is alnis_outdrv, followed by alnis_predrv. Runs of alnis_outdrv with the
+The largest contributor is alnis_outdrv, followed by alnis_inbuf. Runs of alnis_outdrv with the
 mismatch of one group of its devices at a time, in the table below, show that its pair gives the
 most. The pair's Vbe mismatch is an offset at the stage's input, so it reaches the output
 multiplied by the gain of that stage and of any stage after it. Each split tail feeds one side
@@ -60,13 +60,19 @@ show this to be the smaller part here.
      - sigma (mV)
    * - pair
      - 20
-     - 7.64
+     - 7.58
    * - tails
      - 40
-     - 2.47
+     - 2.44
    * - resistors
-     - 8
-     - 1.67
+     - 12
+     - 0.69
+   * - dummies
+     - 4
+     - 0.00
+   * - capacitors
+     - 4
+     - 0.00
 
 ngspice draws no random number for a device whose mismatch is off, so in each run the
 devices that keep their mismatch take the first draws of every seed rather than the draws
@@ -76,4 +82,4 @@ about 16%, so the root-sum-square and the full run's sigma agree only within tho
 errors.
 
 Figures from ``make offset-split`` (20 samples at tt, a signoff run of each configuration under
-build/offset_split/) on 2026-12-25, on commit d9ebfb7.
+build/offset_split/) on 2026-12-25, on commit 6e47754.

@@ -20,8 +20,9 @@ ROW = "offset_sigma"
 
 # device groups of the split-tail stages, by instance name
 GROUPS = {
-    "alnis_outdrv": {"pair": ("xqp", "xqn"), "tails": ("xqt",), "resistors": ("xr",)},
-    "alnis_predrv": {"pair": ("xqp", "xqn"), "tails": ("xqt",), "resistors": ("xr",)},
+    "alnis_outdrv": {"pair": ("xqp", "xqn"), "tails": ("xqt",), "resistors": ("xr",), "capacitors": ("xc",),
+                     "dummies": ("xqd",)},
+    "alnis_predrv": {"pair": ("xqp", "xqn"), "tails": ("xqt",), "resistors": ("xr",), "capacitors": ("xc",)},
 }
 MECHANISM = {
     "pair": (
