@@ -4,11 +4,10 @@
 import argparse
 import re
 import sys
-from collections import defaultdict
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from ladder_rc import device_ohms, effective, magic_heads  # noqa: E402
+from ladder_rc import device_ohms, magic_heads, net_ohms, wire_nets  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DEVICE = re.compile(r"^(x\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(rsil|rppd|rhigh)\s+(.*)$", re.IGNORECASE)
@@ -61,18 +60,8 @@ def main():
     args = parser.parse_args()
 
     devices, wires = read_netlist(ROOT / args.netlist)
-    nets = defaultdict(list)
-    for a, b, ohms in wires:
-        if base(a) != base(b):
-            raise SystemExit(f"wire {a} to {b} joins two nets")
-        nets[base(a)].append((a, b, ohms))
+    nets = wire_nets(wires)
     ohms = device_ohms(devices, args.corner)
-
-    def net_ohms(net, ends_a, ends_b):
-        ends_a, ends_b = set(ends_a), set(ends_b)
-        if ends_a & ends_b or not nets[net]:
-            return 0.0
-        return effective(nets[net], ends_a, ends_b)
 
     # the extracted resistors carry no instance names, so each is found by its two nets and size
     schematic = {}
@@ -92,7 +81,7 @@ def main():
         far_end = device["minus"] if near_end == device["plus"] else device["plus"]
         drawn = ohms[(model, width, length, device["postsim"])]
         value = ohms[(model, width, length, "0")]
-        wiring = [net_ohms(near, {near}, {near_end}), net_ohms(far, {far_end}, {far})]
+        wiring = [net_ohms(nets, near, {near}, {near_end}), net_ohms(nets, far, {far_end}, {far})]
         heads = magic_heads(device)
         stacks = sum(wiring) - heads
         total = drawn + sum(wiring)

@@ -87,6 +87,24 @@ def effective(wires, ends_a, ends_b):
     return voltages[keep.index(index["A"])]
 
 
+def wire_nets(wires):
+    """The extracted wires grouped by the net that they belong to."""
+    nets = defaultdict(list)
+    for a, b, ohms in wires:
+        if base(a) != base(b):
+            raise SystemExit(f"wire {a} to {b} joins two nets")
+        nets[base(a)].append((a, b, ohms))
+    return nets
+
+
+def net_ohms(nets, net, ends_a, ends_b):
+    """Resistance of one net's wiring between two sets of its nodes, 0 where they touch."""
+    ends_a, ends_b = set(ends_a), set(ends_b)
+    if ends_a & ends_b or not nets[net]:
+        return 0.0
+    return effective(nets[net], ends_a, ends_b)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist", nargs="?", default="build/signoff/alnis_ladder_rc/netlists/alnis_ladder.spice")
@@ -95,11 +113,7 @@ def main():
 
     devices, capacitors, wires = read_netlist(ROOT / args.netlist)
     by_name = {d["name"]: d for d in devices}
-    nets = defaultdict(list)
-    for a, b, ohms in wires:
-        if base(a) != base(b):
-            raise SystemExit(f"wire {a} to {b} joins two nets")
-        nets[base(a)].append((a, b, ohms))
+    nets = wire_nets(wires)
     ohms = device_ohms(devices, args.corner)
 
     def find(model, *nets):
@@ -109,12 +123,6 @@ def main():
 
     def terminal(device, net):
         return device["plus"] if base(device["plus"]) == net else device["minus"]
-
-    def net_ohms(net, ends_a, ends_b):
-        ends_a, ends_b = set(ends_a), set(ends_b)
-        if ends_a & ends_b or not nets[net]:
-            return 0.0
-        return effective(nets[net], ends_a, ends_b)
 
     heads = {}
 
@@ -132,11 +140,11 @@ def main():
             rppd = next(d for d in find("rppd", rppd_net + side))
             taps[(label, side)] = terminal(rppd, "vtl")
             drawn, schematic = values([rsil, rppd])
-            head = net_ohms(port + side, {port + side}, {terminal(rsil, port + side)})
-            middle = net_ohms(rsil_net + side, {terminal(rsil, rsil_net + side)}, {terminal(rppd, rppd_net + side)})
+            head = net_ohms(nets, port + side, {port + side}, {terminal(rsil, port + side)})
+            middle = net_ohms(nets, rsil_net + side, {terminal(rsil, rsil_net + side)}, {terminal(rppd, rppd_net + side)})
             rows.append([label, side, drawn, schematic, head, middle])
     for label in ("Rs", "RL"):
-        spine = net_ohms("vtl", {taps[(label, "p")]}, {taps[(label, "n")]}) / 2
+        spine = net_ohms(nets, "vtl", {taps[(label, "p")]}, {taps[(label, "n")]}) / 2
         for row in rows:
             if row[0] == label:
                 row.append(spine)
@@ -147,21 +155,21 @@ def main():
     all_taps = set(taps.values())
     drawn, schematic = values([rcm_rsil, rcm_rppd])
     rows.append(["R_CM", "", drawn, schematic,
-                 net_ohms("vcc", {"vcc"}, {terminal(rcm_rsil, "vcc")}),
-                 net_ohms("m1", {terminal(rcm_rsil, "m1")}, {terminal(rcm_rppd, "m1")}),
-                 net_ohms("vtl", {terminal(rcm_rppd, "vtl")}, all_taps)])
+                 net_ohms(nets, "vcc", {"vcc"}, {terminal(rcm_rsil, "vcc")}),
+                 net_ohms(nets, "m1", {terminal(rcm_rsil, "m1")}, {terminal(rcm_rppd, "m1")}),
+                 net_ohms(nets, "vtl", {terminal(rcm_rppd, "vtl")}, all_taps)])
     drawn, schematic = values([bleeder])
     vss_end = bleeder["minus"] if base(bleeder["minus"]) == "vss" else bleeder["plus"]
     rows.append(["bleeder", "", drawn, schematic,
-                 net_ohms("vtl", {terminal(rcm_rppd, "vtl")}, {terminal(bleeder, "vtl")}),
-                 net_ohms("vss", {vss_end}, {"vss"}), 0.0])
+                 net_ohms(nets, "vtl", {terminal(rcm_rppd, "vtl")}, {terminal(bleeder, "vtl")}),
+                 net_ohms(nets, "vss", {vss_end}, {"vss"}), 0.0])
     for side in "pn":
         damp = next(d for d in find("rsil", "a5" + side))
         plate = next(c[1] for c in capacitors if base(c[1]) == "d5" + side)
         drawn, schematic = values([damp])
         rows.append(["damping", side, drawn, schematic,
-                     net_ohms("a5" + side, {"a5" + side}, {terminal(damp, "a5" + side)}),
-                     net_ohms("d5" + side, {terminal(damp, "d5" + side)}, {plate}), 0.0])
+                     net_ohms(nets, "a5" + side, {"a5" + side}, {terminal(damp, "a5" + side)}),
+                     net_ohms(nets, "d5" + side, {terminal(damp, "d5" + side)}, {plate}), 0.0])
 
     # wiring 1 to 3 run along the path; heads are magic's share of them at the resistor heads, and
     # stacks is the rest, the vias and straps alone
