@@ -327,10 +327,12 @@ records the result in `doc/offset_split.rst`, on the schematic. The output drive
 part, then the followers and the pre-driver, while the ladder's passives and the bias block add
 little. Inside the output driver its pair gives about three times the sigma of its split tails, so
 the offset comes from the pairs' Vbe mismatch times the gain of the stages that follow. 3 sigma of
-20 mV needs the variance cut by about 2.7, about 2.7 times the devices in every pair. The
-pre-driver's collectors would then put about 54 fF on a1, where C1 is 39 fF in all, and 14 devices
-a side in the output pair already cost 1.5 dB of return loss at slow_hot, so the pairs keep their
-sizes and a lower offset is left to a trim, which the specification leaves out.
+20 mV needs the variance cut by about 2.7, about 2.7 times the devices in every pair (by hand, from
+the 3 sigma of -39.9 to +38.8 mV in the results table's run). The pre-driver's collectors, about
+2.5 fF a device, would then put about 54 fF on a1, where C1 is 39 fF in all, and 14 devices a side
+in the output pair already read 11.01 dB of return loss at slow_hot against 12.56 dB with 10 (a
+schematic run of the output driver thermal note), so the pairs keep their sizes and a lower offset
+is left to a trim, which the specification leaves out.
 
 Self-heating raises the channel's DC gain above its mid-band gain, and a held step used to creep by
 about 4% of its height over 20 ns. A series rsil and cap_cmim across the degeneration of the
