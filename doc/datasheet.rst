@@ -112,9 +112,10 @@ the testbenches load each output with 50 fF for its pad.
      - highest supply simulated. The vce rows hold every npn13G2 at or below 1.5 V there.
    * - collector-emitter voltage of any npn13G2
      - 1.5 V
-     - the specification's limit, held at every corner by the rows vce, vce_edge5, vce_ramp200n,
-       vce_ramp1u, the vce_noiref rows and iref_absent_vce (largest 1.444 V, vce_edge5 at
-       slow_cold). The kit's npn13G2 model card gives a measured range of Vce up to 2.0 V and
+     - the specification's limit, held at every corner with VCC rising from 0 V in 20 ns or
+       longer by the rows vce, vce_edge5, vce_ramp200n, vce_ramp1u, the vce_noiref rows and
+       iref_absent_vce (largest 1.431 V, vce_edge5 at slow_cold, in the run of the electrical
+       characteristics). The kit's npn13G2 model card gives a measured range of Vce up to 2.0 V and
        sets its vce_max parameter to 1.6 V.
    * - differential input at the pins
      - 500 mVppd
@@ -144,6 +145,11 @@ Recommended operating conditions
      - 27
      - 105
      - C
+   * - rise time of VCC from 0 V
+     - 20
+     -
+     -
+     - ns
    * - reference current into iref
      -
      - 200
@@ -941,9 +947,10 @@ ALNIS draws about 66 mA from VCC (165.1 mW at tt with the pattern running, row p
 is a differential pair on constant-current tails, so the supply current moves little with the
 data. The IP decouples only its internal ladder level vtl. It has no VCC decoupling of its own, and
 every bench feeds VCC from an ideal source, so the integrator must place the VCC decoupling and keep
-the supply's impedance low up to the ladder's bandwidth. Supply ramps of 20 ns, 200 ns and 1 us
-were simulated with and without iref, and no npn13G2 exceeds 1.5 V in any of them (rows vce,
-vce_ramp200n, vce_ramp1u and the vce_noiref rows).
+the supply's impedance low up to the ladder's bandwidth. VCC must take 20 ns or longer to rise
+from 0 V, at power-up and after a brown-out to 0 V. Ramps of 20 ns, 200 ns and 1 us, with and
+without iref, keep every npn13G2 at or below 1.5 V (rows vce, vce_ramp200n, vce_ramp1u and the
+vce_noiref rows). A faster rise takes the common-base device of alnis_bias above 1.5 V.
 
 Reference current
 ~~~~~~~~~~~~~~~~~
@@ -965,8 +972,9 @@ not specified.
 Self-heating and long runs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The gain of the channel rises by 0.19 to 0.67 dB between a few MHz and a few hundred MHz (0.44 dB
-at tt), and a held step creeps by 1.9 to 6.2% of its height over 20 ns (4.0% at tt), the largest
-at fast_cold (rows doublet and thermal_tail). Both come from the self-heating of the npn13G2
+The gain from a .dc slope differs from the mid-band gain (100 to 300 MHz) by -0.07 to +0.18 dB
+(0.06 dB at tt). A held step moves by 0.002 to 0.94% of its height between 0.3 ns and 20 ns after
+the edge (0.39% at tt), the most at fast_cold (rows doublet and thermal_tail, in the run of the
+electrical characteristics). Both come from the self-heating of the npn13G2
 (Thermal tail and the gain reference). The PRBS7 eye, with runs of at most seven bits, is not
 closed by it. Data with long runs sees a pattern-dependent error of the same size.

@@ -398,6 +398,12 @@ figures are from the signoff run on commit 96d1423 unless the case names another
      - usability
      - Left to the next revision, which takes the integrator's path.
      - none yet
+   * - SC11
+     - The datasheet named no fastest supply rise (under 20 ns, xqcb of alnis_bias exceeds 1.5 V)
+       and quoted the creep before the thermal branches.
+     - misleads an integrator
+     - 20 ns minimum rise stated; creep quoted from thermal_tail.
+     - rows vce, doublet, thermal_tail
    * - VR3
      - Without the bleeder R_CM carries only the pre-driver's 15 mA, so a 26.9 ohm R_CM leaves
        the ladder 0.27 V high and the pre-driver above 1.5 V at fast_cold.

@@ -126,7 +126,7 @@ on commit 3fa1719, whose circuits and benches equal those of the results table's
 | inp, inn | in | VCC | data, 50 ohm to VCC per side, rated 300 to 500 mVppd differential at the pins |
 | outp, outn | out | VCC - 0.76 V (0.66 to 0.90 V below VCC) | data into 100 ohm differential, 707 mVppd PRBS7 swing at typical |
 | iref | in | 1.66 V (1.48 to 1.77 V) | 200 uA reference current into the pin |
-| vcc | supply | 2.375 to 2.625 V | |
+| vcc | supply | 2.375 to 2.625 V | rising from 0 V in 20 ns or longer |
 | vss | ground | 0 V | |
 
 The levels are figures of the `levels` bench, from `make levels` (`signoff sim` at the five
