@@ -7,6 +7,8 @@ there. With gear integration and a 1e9 ohm shunt on every node, the pattern-and-
 slow_cold still stopped; with gear and a 1e8 ohm shunt it completed, as did trapezoidal
 integration with a 1e9 ohm shunt (dev runs on a copy of the design).
 
-The configuration's spice options are now reltol=1e-4, gear integration and a 1e8 ohm shunt. The
-shunt leaks at most 26 nA per node at 2.625 V, against device currents of 0.1 mA and more. Every
-bench completed at every corner with these options in the run named in the README's table.
+The configuration's spice options then became reltol=1e-4, gear integration and a 1e8 ohm shunt.
+The shunt hid a Vce peak on the bias helper (helper handover note), and it left every configuration
+in commit fb7e029. The options are now reltol=1e-4 and gear integration, which the first cut
+already had, and every bench completed at every corner with them in the run named in the README's
+table.
